@@ -9,7 +9,8 @@ import pytest
 
 from aal import characterize, ngspice
 from aal.cli import joined, main, parser
-from aal.tables import TableError, load
+from aal.ota5t import junctions as strip
+from aal.tables import TableError, load, load_junctions
 
 CASES = Path(__file__).parent / "cases" / "characterize"
 REDUCED = ["characterize", "--device", "pfet_01v8", "--L", "1", "--corners", "tt", "--temps", "27", "--jobs", "2"]
@@ -34,7 +35,7 @@ def leftovers(folder):
 
 
 def test_reduced_sweep_writes_one_archive_and_its_sidecar(reduced):
-    assert files(reduced) == ["pfet_01v8_tt.json", "pfet_01v8_tt.npz"]
+    assert files(reduced) == ["junctions.json", "pfet_01v8_tt.json", "pfet_01v8_tt.npz"]
     sidecar = json.loads((reduced / "pfet_01v8_tt.json").read_text())
     library = ngspice.kit_library()
     assert sidecar["models"]["sha256"] == ngspice.sha256([library])
@@ -76,6 +77,59 @@ def test_table_point_matches_a_separate_operating_point(reduced, tmp_path):
         assert table.value("id_w", 1.0, 27.0, vsg, vsd) == pytest.approx(abs(simulated["id"]) / 5, rel=TOLERANCE)
         assert table.value("ft", 1.0, 27.0, vsg, vsd) == pytest.approx(
             simulated["gm"] / (2 * np.pi * gate), rel=TOLERANCE)
+
+
+def test_reduced_run_writes_the_junction_table(reduced):
+    record = json.loads((reduced / "junctions.json").read_text())
+    library = ngspice.kit_library()
+    assert record["models"]["tt"]["sha256"] == ngspice.sha256([library])
+    assert record["models"]["tt"]["section_sha256"] == ngspice.sha256(ngspice.section_files(library, "tt"))
+    assert record["command"] == "aal characterize --device pfet_01v8 --L 1 --corners tt --temps 27"
+    assert record["finger"]["l_um"] == 1.0 and record["quantity"] == "capbd"
+    assert record["reverse_v"] == pytest.approx(np.arange(19) * 0.1) and record["temperatures_c"] == [27.0]
+    for name in characterize.JUNCTION_FIGURES:
+        assert np.array(record["junctions"]["pfet_01v8"]["tt"][name]).shape == (1, 19)
+    assert load_junctions(reduced, "pfet_01v8", "tt").capacitance(27, 0.9, 0.725, 5.29, 5) > 0
+
+
+def separate_ac(folder):
+    title, body = (CASES / "pfet_junction_ac.sp").read_text().split("\n", 1)
+    deck = f"{title}\n.lib {ngspice.kit_library()} tt\n{body}"
+    output = ngspice.run(deck, folder, "pfet_junction_ac.sp")
+    return {re.sub(r"^@m\.(\w+)\..*\[(\w+)\]$", r"\2 \1", name): float(value) for name, value in OP_LINE.findall(output)}
+
+
+def test_junction_term_matches_a_separate_ac_run(reduced, tmp_path):
+    shared, end = strip({"w": 5, "fingers": 2}), strip({"w": 5, "fingers": 1})
+    wide = strip({"w": 8.4, "fingers": 2})
+    assert (shared["ad"], shared["pd"], end["ad"], end["pd"]) == pytest.approx((0.725, 5.29, 1.45, 10.58))
+    assert (wide["ad"], wide["pd"]) == pytest.approx((1.218, 8.69))
+    found = separate_ac(tmp_path / "ac")
+    junctions = load_junctions(reduced, "pfet_01v8", "tt")
+    intrinsic = load(reduced, "pfet_01v8", "tt").value("cdd_w", 1.0, 27.0, 0.0, 0.5) * 5
+
+    # the whole junction on top of the table, and the part that ad, as, pd and ps add
+    assert junctions.capacitance(27, 0.5, shared["ad"], shared["pd"], 5) == pytest.approx(found["c2"] - intrinsic, rel=0.02)
+    assert junctions.capacitance(27, 0.5, end["ad"], end["pd"], 5) == pytest.approx(found["c6"] - intrinsic, rel=0.02)
+    area, perimeter = (junctions.figure(name, 27, 0.5) for name in characterize.JUNCTION_FIGURES[:2])
+    assert area * shared["ad"] + perimeter * 0.29 == pytest.approx(found["c2"] - found["c1"], rel=0.02)
+    assert area * wide["ad"] + perimeter * 0.29 == pytest.approx(found["c5"] - found["c4"], rel=0.02)
+    assert found["capbd x3"] == pytest.approx(found["capbd x2"], rel=1e-6), "the junction depends on L"
+
+
+def test_failed_junction_run_publishes_no_table(tmp_path, capsys, monkeypatch):
+    made = characterize.junction_deck
+
+    def broken(device, corner, length, temperatures, library):
+        deck = made(device, corner, length, temperatures, library)
+        return deck.replace(".control", "xbad d 0 0 0 sky130_fd_pr__nokit_01v8 w=5 l=1\n.control")
+
+    monkeypatch.setattr(characterize, "junction_deck", broken)
+    out = tmp_path / "tables"
+    assert main(REDUCED + ["--out", str(out)]) == 2
+    assert "unknown subckt" in capsys.readouterr().err
+    assert leftovers(out) == []
+    assert (out / "runs" / "junctions_pfet_01v8_tt" / "ngspice.log").is_file()
 
 
 def test_gm_id_30_at_tt_and_l_1_fails_and_names_the_peak(reduced):

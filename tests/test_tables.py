@@ -37,7 +37,7 @@ def synthetic(leakage=True, lengths=(1.0,), temperatures=(27.0,)):
         "gm": np.broadcast_to(gm[:, None] * drain[None, :], shape).copy(),
         "gds": np.broadcast_to(gm[:, None] * 0.05 + 1e-13, shape).copy(),
         "vth": np.full(shape, 0.75),
-        "cgg": np.full(shape, 20e-15), "cgd": np.full(shape, -1e-17), "cdd": np.full(shape, 2e-17),
+        "cgg": np.full(shape, 20e-15), "cgd": np.full(shape, -1e-17), "cdd": np.full(shape, 2e-17), "cdg": np.full(shape, -7e-15),
         "cgso": np.full(shape, 1e-15), "cgdo": np.full(shape, 1e-15),
     }
     arrays = {**raw, **characterize.derived(raw), "vgs": VGS, "vds": VDS, "lengths": np.array(lengths),

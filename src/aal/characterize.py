@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .layout.geometry import SD_END_UM, SD_INNER_UM
 
 DEVICES = {"pfet_01v8": -1, "nfet_01v8": 1}
 FINGER_UM = 5.0
@@ -21,9 +22,14 @@ SPAN_V = 1.8
 VGS_STEP_V = 0.01
 VDS_STEP_V = 0.025
 GRID = {"finger_um": FINGER_UM, "span_v": SPAN_V, "vgs_step_v": VGS_STEP_V, "vds_step_v": VDS_STEP_V}
-SAVED = ("id", "gm", "gds", "cgg", "cgd", "cdd", "vth", "cgso", "cgdo")
-TABLES = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgd_w", "cdd_w")
+SAVED = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cdg", "vth", "cgso", "cgdo")
+TABLES = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgd_w", "cdg_w", "cdd_w")
 GRID_TOLERANCE_V = 1e-6
+JUNCTIONS = "junctions.json"
+JUNCTION_STEP_V = 0.1
+JUNCTION_LENGTH_UM = 1.0
+JUNCTION_FIGURES = ("area_f_per_um2", "perimeter_f_per_um", "gate_edge_f_per_um")
+JUNCTION_TOLERANCE = 1e-4
 
 
 class CharacterizeError(ValueError):
@@ -140,6 +146,7 @@ def derived(raw):
             "ft": raw["gm"] / (2 * math.pi * gate),
             "cgg_w": gate / FINGER_UM,
             "cgd_w": (raw["cgdo"] - raw["cgd"]) / FINGER_UM,
+            "cdg_w": (raw["cgdo"] - raw["cdg"]) / FINGER_UM,
             "cdd_w": (raw["cdd"] + raw["cgdo"]) / FINGER_UM,
         }
     return tables
@@ -174,21 +181,140 @@ def read_sweep(path, device, lengths):
     return raw
 
 
-def sweep(device, corner, lengths, temperatures, library, folder):
-    """One ngspice process for a device and corner; the saved quantities as arrays (temperature, length, VGS, VDS)."""
-    deck = sweep_deck(device, corner, lengths, temperatures, library)
+def run_at(deck, folder, name, temperatures, what):
+    """Run a deck that steps the temperatures in order, and check that ngspice ran each of them."""
     try:
-        output = ngspice.run(deck, folder, f"{device}_{corner}.sp")
+        output = ngspice.run(deck, folder, name)
     except ngspice.NgspiceError as error:
         raise CharacterizeError(str(error)) from None
     ran = ngspice.temperatures(output)
     if len(ran) != len(temperatures) or any(abs(a - b) > 1e-9 for a, b in zip(ran, temperatures)):
-        raise CharacterizeError(f"{folder}: the sweeps ran at {ran} C, not at {temperatures} C")
+        raise CharacterizeError(f"{folder}: the {what} ran at {ran} C, not at {temperatures} C")
+    return output
+
+
+def sweep(device, corner, lengths, temperatures, library, folder):
+    """One ngspice process for a device and corner; the saved quantities as arrays (temperature, length, VGS, VDS)."""
+    run_at(sweep_deck(device, corner, lengths, temperatures, library), folder, f"{device}_{corner}.sp", temperatures, "sweeps")
 
     sweeps = [read_sweep(Path(folder) / f"sweep{index}.raw", device, lengths) for index in range(len(temperatures))]
     for index in range(len(temperatures)):
         (Path(folder) / f"sweep{index}.raw").unlink()
     return {quantity: np.stack([one[quantity] for one in sweeps]) for quantity in SAVED}
+
+
+def junction_length(lengths):
+    return JUNCTION_LENGTH_UM if JUNCTION_LENGTH_UM in lengths else lengths[0]
+
+
+def junction_geometries():
+    """ad and pd of the drain strips as the netlist writes them, and an end strip of twice the area."""
+    shared = (FINGER_UM * SD_INNER_UM / 2, FINGER_UM + SD_INNER_UM)
+    end = (FINGER_UM * SD_END_UM, 2 * (FINGER_UM + SD_END_UM))
+    geometries = {"none": None, "shared": shared, "end": end, "end_double_area": (2 * end[0], end[1])}
+    return {name: None if sizes is None else tuple(round(value, 6) for value in sizes)
+            for name, sizes in geometries.items()}
+
+
+def junction_deck(device, corner, length, temperatures, library):
+    polarity = DEVICES[device]
+    lines = [f"* {device} {corner}: drain junction of one {FINGER_UM:g} um finger at L {length:g} um, "
+             f"with and without ad, as, pd and ps", f".lib {library} {corner}"]
+    for index, sizes in enumerate(junction_geometries().values()):
+        drawn = "" if sizes is None else " ad={0:g} as={0:g} pd={1:g} ps={1:g}".format(*sizes)
+        lines.append(f"{instance(index)} d 0 0 0 {subcircuit(device)} w={FINGER_UM:g} l={length:g}{drawn}")
+    lines += ["vd d 0 0", "", ".control", "set filetype=binary"]
+    lines.append("save v(d) " + " ".join(probe(index, device, "capbd") for index in range(len(junction_geometries()))))
+
+    for index, temperature in enumerate(temperatures):
+        lines += [f"option temp={temperature:g}",
+                  f"dc vd 0 {polarity * SPAN_V:g} {polarity * JUNCTION_STEP_V:g}",
+                  f"write junction{index}.raw", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_junction(path, device):
+    """capbd of every finger of one temperature along the reverse voltage, checked against the grid."""
+    plots = ngspice.read_raw(path)
+    if len(plots) != 1:
+        raise CharacterizeError(f"{path}: {len(plots)} plots, and one junction sweep writes one")
+    names, values = plots[0]
+    column = {re.sub(r"^[iv]\((@.*)\)$", r"\1", name.lower()): index for index, name in enumerate(names)}
+    reverse = axis(JUNCTION_STEP_V)
+    if values.shape[0] != len(reverse):
+        raise CharacterizeError(f"{path}: {values.shape[0]} points, and the junction sweep has {len(reverse)}")
+    wanted = ["v(d)"] + [probe(index, device, "capbd") for index in range(len(junction_geometries()))]
+    if missing := [name for name in wanted if name.lower() not in column]:
+        raise CharacterizeError(f"{path}: no vector {missing[0]}")
+    error = np.max(np.abs(DEVICES[device] * values[:, column["v(d)"]] - reverse))
+    if error > GRID_TOLERANCE_V:
+        raise CharacterizeError(f"{path}: the junction sweep is off the grid by {error:.3g} V")
+    return {name: values[:, column[probe(index, device, "capbd").lower()]]
+            for index, name in enumerate(junction_geometries())}
+
+
+def junction_figures(capacitances, where):
+    """Per area, per um of pd beyond the gate edge and per um of gate edge, as arrays (temperature, voltage)."""
+    # the kit's model runs BSIM4 perimeter mode 1: pd counts the gate edge, and the width is taken out of it again
+    width, geometries = FINGER_UM, junction_geometries()
+    if bad := [name for name, array in capacitances.items() if not np.all(np.isfinite(array))]:
+        raise CharacterizeError(f"{where}: capbd of the {bad[0]} finger holds values that are not finite")
+    (shared_area, shared_pd), (end_area, end_pd) = geometries["shared"], geometries["end"]
+    shared_side, end_side = shared_pd - width, end_pd - width
+    area = (capacitances["end_double_area"] - capacitances["end"]) / end_area
+    perimeter = (capacitances["end"] - capacitances["shared"] - area * (end_area - shared_area)) / (end_side - shared_side)
+    edge = (capacitances["shared"] - area * shared_area - perimeter * shared_side) / width
+    for name, figure in zip(JUNCTION_FIGURES, (area, perimeter, edge)):
+        if np.any(figure <= 0):
+            raise CharacterizeError(f"{where}: {name} is not positive ({np.min(figure):.4g})")
+
+    # the finger without ad, as, pd and ps must hold the gate edge alone; at zero bias the model adds a
+    # negative sidewall for pd below the width, so only reverse bias is compared
+    reverse = axis(JUNCTION_STEP_V)
+    biased = reverse > 0
+    deviation = np.abs(capacitances["none"] - edge * width) / (edge * width)
+    worst = np.unravel_index(np.argmax(np.where(biased, deviation, 0.0)), deviation.shape)
+    if deviation[worst] > JUNCTION_TOLERANCE:
+        raise CharacterizeError(
+            f"{where}: the finger without ad, as, pd and ps holds {capacitances['none'][worst]:.5g} F at "
+            f"{reverse[worst[-1]]:g} V reverse, and the gate edge of the drawn fingers gives "
+            f"{(edge * width)[worst]:.5g} F ({deviation[worst]:.2g} apart)")
+    return dict(zip(JUNCTION_FIGURES, (area, perimeter, edge)))
+
+
+def junctions(device, corner, length, temperatures, library, folder):
+    """One ngspice process for the drain junction of a device and corner; the figures as arrays (temperature, voltage)."""
+    run_at(junction_deck(device, corner, length, temperatures, library), folder, f"junctions_{device}_{corner}.sp",
+           temperatures, "junction sweeps")
+
+    paths = [Path(folder) / f"junction{index}.raw" for index in range(len(temperatures))]
+    sweeps = [read_junction(path, device) for path in paths]
+    capacitances = {name: np.stack([one[name] for one in sweeps]) for name in junction_geometries()}
+    for path in paths:
+        path.unlink()
+    return junction_figures(capacitances, Path(folder) / f"junctions_{device}_{corner}.sp")
+
+
+def junction_record(figures, corners, temperatures, length, facts, library):
+    """The contents of junctions.json from the figures by (device, corner)."""
+    geometries = {name: None if sizes is None else {"ad_um2": sizes[0], "pd_um": sizes[1]}
+                  for name, sizes in junction_geometries().items()}
+    table = {}
+    for (device, corner), arrays in figures.items():
+        table.setdefault(device, {})[corner] = {name: arrays[name].tolist() for name in JUNCTION_FIGURES}
+    return {
+        "ngspice": facts["ngspice"],
+        "command": facts["command"],
+        "models": {corner: {**facts["models"], "section_sha256": ngspice.sha256(ngspice.section_files(library, corner))}
+                   for corner in corners},
+        "finger": {"w_um": FINGER_UM, "l_um": length, "geometries": geometries},
+        "quantity": "capbd",
+        "reverse_v": axis(JUNCTION_STEP_V).tolist(),
+        "temperatures_c": list(temperatures),
+        "figures": list(JUNCTION_FIGURES),
+        "junctions": table,
+    }
 
 
 def archive_name(device, corner):
@@ -305,22 +431,33 @@ def characterize(devices, lengths, corners, temperatures, out, jobs=None, comman
     try:
         sweeps = [(device, corner) for device in devices for corner in corners]
         decks = pelgrom.decks(devices, lengths, mismatch, seed) if mismatch is not None else []
-        progress = Progress(len(sweeps) + len(decks), stream)
+        length = junction_length(lengths)
+        progress = Progress(2 * len(sweeps) + len(decks), stream)
 
         def one_sweep(device, corner):
             raw = sweep(device, corner, lengths, temperatures, library, out / "runs" / archive_name(device, corner))
             return write_table(raw, device, corner, lengths, temperatures, staging, facts, library)
 
+        def one_junction(device, corner):
+            folder = out / "runs" / f"junctions_{archive_name(device, corner)}"
+            return junctions(device, corner, length, temperatures, library, folder)
+
         tasks = [lambda device=device, corner=corner: one_sweep(device, corner) for device, corner in sweeps]
+        tasks += [lambda device=device, corner=corner: one_junction(device, corner) for device, corner in sweeps]
         tasks += [lambda deck=deck: pelgrom.run_deck(deck, library, out / "runs") for deck in decks]
         results = run_pool(tasks, jobs, progress)
         names = results[:len(sweeps)]
+        figures = dict(zip(sweeps, results[len(sweeps):2 * len(sweeps)]))
 
         written = [out / f"{name}.npz" for name in names]
+        junction = junction_record(figures, corners, temperatures, length, facts, library)
+        (staging / f"{JUNCTIONS}.part").write_text(json.dumps(junction, indent=1) + "\n")
         if decks:
-            record = pelgrom.fit(results[len(sweeps):], library, facts, seed)
+            record = pelgrom.fit(results[2 * len(sweeps):], library, facts, seed)
             (staging / "mismatch.json.part").write_text(json.dumps(record, indent=2) + "\n")
         publish(staging, out, names)
+        os.replace(staging / f"{JUNCTIONS}.part", out / JUNCTIONS)
+        written.append(out / JUNCTIONS)
         if decks:
             os.replace(staging / "mismatch.json.part", out / "mismatch.json")
             written.append(out / "mismatch.json")

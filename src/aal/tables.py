@@ -8,6 +8,7 @@ import numpy as np
 
 from . import ngspice
 from .characterize import GRID, SAVED, TABLES, archive_name
+from .characterize import JUNCTION_FIGURES, JUNCTIONS, SPAN_V
 
 QUANTITIES = SAVED + TABLES
 LOGARITHMIC = ("id_w",)
@@ -159,3 +160,88 @@ class Table:
     def at_gm_id(self, quantity, gm_id, length, temperature, vds):
         """A quantity at the VGS where gm/ID takes the wanted value on the upper branch."""
         return self.value(quantity, length, temperature, self.vgs_at_gm_id(gm_id, length, temperature, vds), vds)
+
+
+JUNCTION_COMMAND = ("aal characterize --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff "
+                    "--temps -40,27,125")
+
+
+def load_junctions(folder, device, corner, models=None):
+    """The drain-junction figures of one device and corner, refused when they were built from other models."""
+    path = Path(folder) / JUNCTIONS
+    again = f"run '{JUNCTION_COMMAND} --out {folder}'"
+    if not path.is_file():
+        raise TableError(f"{path}: no junction table; {again}")
+    try:
+        record = json.loads(path.read_text())
+        held = record["models"][corner]
+        table = record["junctions"][device][corner]
+        if not isinstance(held, dict) or not isinstance(table, dict):
+            raise TypeError(f"the entries of {device} {corner} are not objects")
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: not a junction table with {device} {corner} ({type(error).__name__}: {error}); "
+                         f"{again}") from None
+
+    try:
+        wanted = kit_models(corner) if models is None else models
+    except ngspice.NgspiceError as error:
+        raise TableError(f"{path}: can't compare with the kit's models ({error})") from None
+    for key in ("sha256", "section_sha256"):
+        if held.get(key) != wanted.get(key):
+            command = record.get("command") if isinstance(record.get("command"), str) else JUNCTION_COMMAND
+            raise TableError(f"{path}: built from other models ({corner} {key} {str(held.get(key))[:12]}, and the "
+                             f"kit's is {str(wanted.get(key))[:12]}); run '{command} --out {folder}' again")
+    return Junctions(record, table, device, corner, path, again)
+
+
+class Junctions:
+    """Drain-junction capacitance of one finger over temperature and reverse voltage, from ad, pd and w."""
+
+    def __init__(self, record, table, device, corner, path="junctions.json", again=""):
+        self.device, self.corner, self.path = device, corner, Path(path)
+        try:
+            self.reverse = np.array(record["reverse_v"], dtype=float)
+            self.temperatures = [float(value) for value in record["temperatures_c"]]
+            self.figures = {name: np.array(table[name], dtype=float) for name in JUNCTION_FIGURES}
+        except (KeyError, TypeError, ValueError) as error:
+            raise TableError(f"{self.path}: not a junction table ({type(error).__name__}: {error}); {again}") from None
+        if len(self.reverse) < 2 or np.any(np.diff(self.reverse) <= 0) or abs(self.reverse[0]) > AXIS_TOLERANCE \
+                or abs(self.reverse[-1] - SPAN_V) > AXIS_TOLERANCE:
+            raise TableError(f"{self.path}: the reverse voltage does not rise from 0 to {SPAN_V:g} V; {again}")
+        shape = (len(self.temperatures), len(self.reverse))
+        for name, array in self.figures.items():
+            if array.shape != shape:
+                raise TableError(f"{self.path}: {name} of {device} {corner} has shape {array.shape}, and the axes "
+                                 f"give {shape}; {again}")
+            if not np.all(np.isfinite(array)) or np.any(array <= 0):
+                raise TableError(f"{self.path}: {name} of {device} {corner} holds values that are not positive "
+                                 f"numbers; {again}")
+
+    def figure(self, name, temperature, reverse_v):
+        """One figure at a characterised temperature, interpolated linearly in the reverse voltage."""
+        if name not in self.figures:
+            raise TableError(f"unknown junction figure {name!r} (known: {', '.join(JUNCTION_FIGURES)})")
+        where = [index for index, value in enumerate(self.temperatures)
+                 if abs(value - temperature) <= AXIS_TOLERANCE * max(1.0, abs(temperature))]
+        if not where:
+            known = ", ".join(f"{value:g}" for value in self.temperatures)
+            raise TableError(f"{self.path}: temperature {temperature:g} C is not characterised ({known})")
+        if not (-AXIS_TOLERANCE <= reverse_v <= SPAN_V + AXIS_TOLERANCE):
+            raise TableError(f"{self.path}: reverse voltage {reverse_v:g} V lies outside the sweep, 0 to {SPAN_V:g} V")
+        return float(np.interp(reverse_v, self.reverse, self.figures[name][where[0]]))
+
+    def capacitance(self, temperature, reverse_v, area_um2, perimeter_um, width_um):
+        """The whole drain junction of one finger in F, from ad and pd as the netlist writes them and the width.
+
+        pd counts the gate edge, as in BSIM4 perimeter mode 1, so the sidewall beyond it is pd - w and the gate
+        edge of length w has its own figure. The tables hold neither.
+        """
+        if width_um <= 0:
+            raise TableError(f"junction of {self.device}: the width must be positive, not {width_um:g} um")
+        if area_um2 < 0:
+            raise TableError(f"junction of {self.device}: the area must not be negative, not {area_um2:g} um2")
+        if perimeter_um < width_um - AXIS_TOLERANCE:
+            raise TableError(f"junction of {self.device}: pd {perimeter_um:g} um is less than w {width_um:g} um, "
+                             f"and the kit's model counts the gate edge in pd")
+        area, perimeter, edge = (self.figure(name, temperature, reverse_v) for name in JUNCTION_FIGURES)
+        return area * area_um2 + perimeter * max(perimeter_um - width_um, 0.0) + edge * width_um

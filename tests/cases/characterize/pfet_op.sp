@@ -7,7 +7,7 @@ vd d 0 -0.9
 .control
 save i(vm) @m.x1.msky130_fd_pr__pfet_01v8[gm] @m.x1.msky130_fd_pr__pfet_01v8[gds] @m.x1.msky130_fd_pr__pfet_01v8[vth]
 save @m.x1.msky130_fd_pr__pfet_01v8[cgg] @m.x1.msky130_fd_pr__pfet_01v8[cgd] @m.x1.msky130_fd_pr__pfet_01v8[cdd]
-save @m.x1.msky130_fd_pr__pfet_01v8[cgso] @m.x1.msky130_fd_pr__pfet_01v8[cgdo]
+save @m.x1.msky130_fd_pr__pfet_01v8[cgso] @m.x1.msky130_fd_pr__pfet_01v8[cgdo] @m.x1.msky130_fd_pr__pfet_01v8[cdg]
 op
 print all
 alter vg -0.6
