@@ -5,6 +5,7 @@ AAL = $(VENV)/bin/aal
 CONFIG = signoff/ota5t.toml
 
 CHARACTERIZE = --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125
+TABLES = build/tables/mismatch.json
 
 .PHONY: all install tables views rules test drc lvs pex signoff
 
@@ -17,11 +18,14 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-tables: install
+# the tables are characterised once; remove build/tables to sweep them again
+tables: $(TABLES)
+
+$(TABLES): | install
 	$(AAL) characterize $(CHARACTERIZE) --mismatch 1000 --seed 1
 
-views: install
-	$(AAL) size ota5t --sizes specs/ota5t_first_cut.toml
+views: install $(TABLES)
+	$(AAL) size ota5t --spec specs/slope_preamp.toml --tables build/
 	$(AAL) layout ota5t
 
 rules: install

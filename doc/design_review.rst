@@ -59,3 +59,19 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - serious (second block)
      - The converter holds one input at 0.55 V, resets the ramp capacitor to the sampled input and ramps it up to 0.55 V, so every code trips at the stage's own common mode. The slope comparator is not built yet; the rule stands in its pending rows.
      - A DC run of the schematic stage at tt with both inputs at 0.05, 0.3, 0.55, 0.8 and 1.0 V and 10 mV of overdrive each way (``signoff sim`` on a scratch bench).
+   * - A sizer that exits 1 on a predicted miss stops ``make`` before sign-off, although the prediction carries errors of its own (finding 12 of the second round).
+     - serious
+     - ``aal size ota5t --spec`` writes the best candidate, prints each predicted miss with its row and corner, and exits 0. It fails only on a tool error.
+     - ``tests/test_sizing.py``: with a 20 pF load no candidate meets the ugf row, and the views, the printed misses and exit status 0 are checked.
+   * - The tables hold no drain junctions, so a unity-gain prediction without them is several percent high (finding 13).
+     - serious
+     - ``aal characterize`` measures the drain junction per area, per perimeter beyond the gate edge and per um of gate edge at every corner and temperature, and the sizer adds it from the netlist's ad, pd and w. The drain transcapacitance ``cdg`` is tabled too, because without it the phase margin came out 10 degrees high.
+     - ``tests/test_characterize.py`` and ``tests/test_junctions.py`` (the junction term against an AC run within 2 %); ``doc/sizing.md``: 10.17 MHz predicted against 10.26 MHz extracted at ss_hot, 11.60 MHz predicted without the junctions.
+   * - 985 um of pair gives 197 fingers, which the array cannot draw with every drain shared and whose quarter is not whole (finding 17).
+     - minor
+     - The pair is rounded up to a multiple of four fingers a side (200).
+     - ``tests/test_sizing.py`` (the rounding, and 200 fingers a side drawn by the layout); ``tests/test_faults.py`` (the quarter-width patch applies to the sizer).
+   * - One wiring figure for candidates of every size (finding 18).
+     - minor
+     - Wiring is stored per pair finger in the specification and scaled with each candidate's finger count.
+     - The candidate table of ``doc/sizing.md``.

@@ -110,7 +110,9 @@ def test_pin_list_and_sizing_record(written):
     ("[device.mcl]", "[device.mcx]", "device.mcx: unknown key"),
     ('kind = "nfet_01v8"', 'kind = "nokit_01v8"', "device.m3.kind: unknown device 'nokit_01v8'"),
     ('kind = "nfet_01v8"', 'kind = "pfet_01v8"', "device.m3.kind: the stage needs a nfet_01v8"),
-    ("w = 5.0", "w = 5.002", "device.m1.w: 5.002 um is off the 5 nm grid"),
+    ("w = 5.0", "w = 5.002", "device.m1.w: 5.002 um is off the 10 nm grid on which aal layout centres the pair"),
+    ("w = 5.0", "w = 5.005", "device.m1.w: 5.005 um is off the 10 nm grid on which aal layout centres the pair"),
+    ("w = 8.4", "w = 8.402", "device.m3.w: 8.402 um is off the 5 nm grid"),
     ("w = 5.0", "w = 0", "device.m1.w: must be positive"),
     ("w = 5.0", "w = -5.0", "device.m1.w: must be positive"),
     ("l = 0.15", "l = 0.145", "device.men.l: 0.145 um is below the kit's least 0.15 um"),
@@ -126,6 +128,16 @@ def test_bad_sizes_name_the_file_and_key_and_write_nothing(tmp_path, capsys, old
     error = capsys.readouterr().err
     assert str(sizes) in error and words in error
     assert not folder.exists()
+
+
+def test_a_five_nanometre_width_is_written_and_drawn(tmp_path):
+    from aal.layout import ota5t as drawing
+
+    sizes = edited(tmp_path, "w = 8.4", "w = 8.405", 2)
+    folder = tmp_path / "out"
+    assert main(["size", "ota5t", "--sizes", str(sizes), "--out", str(folder)]) == 0
+    assert "xm4 out mir vss vss sky130_fd_pr__nfet_01v8 w=8.405 l=4 " in (folder / "ota5t.spice").read_text()
+    drawing.draw(json.loads((folder / "sizing.json").read_text()))
 
 
 def test_a_just_legal_size_is_taken(tmp_path):

@@ -23,9 +23,10 @@ def size(arguments):
     chosen = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--spec", arguments.spec)) if value]
     if len(chosen) != 1:
         raise UsageError("give exactly one of --sizes FILE, --model NAME or --spec FILE")
-    stray = [flag for flag, value, owner in (("--json", arguments.json, "--model"), ("--pair-scale", arguments.pair_scale != 1.0, "--model"),
-                                              ("--tables", arguments.tables, "--spec"), ("--out", arguments.out, "--sizes"))
-             if value and owner != chosen[0]]
+    stray = [flag for flag, value, owners in (("--json", arguments.json, ("--model",)),
+                                               ("--pair-scale", arguments.pair_scale != 1.0, ("--model",)),
+                                               ("--tables", arguments.tables, ("--spec",)), ("--out", arguments.out, ("--sizes", "--spec")))
+             if value and chosen[0] not in owners]
     if stray:
         raise UsageError(f"{stray[0]} does not go with {chosen[0]}")
     if arguments.sizes:
@@ -37,7 +38,18 @@ def size(arguments):
         return 0
     if arguments.model:
         return size_textbook(arguments)
-    raise UsageError(f"{chosen[0]} is not built yet")
+    return size_tables(arguments)
+
+
+def size_tables(arguments):
+    from . import sizing
+
+    try:
+        folder = sizing.size(arguments.spec, arguments.tables or BUILD, arguments.out or BUILD / "ota5t")
+    except sizing.SizingError as error:
+        raise UsageError(str(error)) from None
+    print(f"ota5t: netlist, benches, pin list, sizing and prediction written to {folder}/")
+    return 0
 
 
 def size_textbook(arguments):
@@ -119,7 +131,7 @@ def parser():
     sizing.add_argument("--sizes", help="a sizes file (TOML) with every device's w, l and fingers")
     sizing.add_argument("--model", help="a named model of the lesson")
     sizing.add_argument("--spec", help="a sizing specification (TOML)")
-    sizing.add_argument("--tables", help="the folder of characterisation tables")
+    sizing.add_argument("--tables", help="with --spec: the build folder or the table folder beneath it (default build)")
     sizing.add_argument("--out", help="output folder (default build/ota5t)")
     sizing.add_argument("--json", help="with --model: write the figures to this file")
     sizing.add_argument("--pair-scale", type=float, default=1.0, help="with --model: draw the pair at this fraction of its width")

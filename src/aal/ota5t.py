@@ -16,6 +16,8 @@ CELL = "ota5t"
 PORTS = ("vdd", "vss", "inp", "inn", "out", "ibias", "en")
 KINDS = ("pfet_01v8", "nfet_01v8")
 GRID_UM = 0.005
+PAIR_GRID_UM = 0.01
+PAIR = ("m1", "m2")
 MINIMUM = {"w": 0.42, "l": 0.15}
 
 # name: kind, drain, gate, source, bulk, label
@@ -69,26 +71,36 @@ def _keys(path, prefix, table, wanted):
         raise SizesError(f"{path}: {prefix}{missing[0]}: missing")
 
 
+def read_toml(path, error=SizesError):
+    """A TOML file as a table; a missing or garbled file raises error with the path."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as cause:
+        raise error(f"{path}: not a TOML file ({cause})") from None
+
+
 def read_sizes(path):
     """The stage and its devices from a sizes file, checked whole before anything is written."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizesError(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizesError(f"{path}: not a TOML file ({error})") from None
+    data = read_toml(path)
     _keys(path, "", data, ("stage", "device"))
     stage = data["stage"]
     _keys(path, "stage.", stage, STAGE_KEYS)
     if stage["cell"] != CELL:
         raise SizesError(f"{path}: stage.cell: must be {CELL!r}, not {stage['cell']!r}")
     stage = {key: stage[key] if kind is str else _number(f"{path}: stage.{key}", stage[key], kind) for key, kind in STAGE_KEYS.items()}
-    _keys(path, "device.", data["device"], TOPOLOGY)
+    return sizes_from(path, stage, data["device"])
+
+
+def sizes_from(path, stage, table):
+    """The stage's devices from a table of kind, w, l and fingers by name, checked against the topology."""
+    _keys(path, "device.", table, TOPOLOGY)
     devices = {}
-    for name, (kind, drain, gate, source, bulk, label) in TOPOLOGY.items():
+    for name, (kind, drain, gate, source_net, bulk, label) in TOPOLOGY.items():
         where = f"{path}: device.{name}"
-        entry = data["device"][name]
+        entry = table[name]
         _keys(path, f"device.{name}.", entry, DEVICE_KEYS)
         if entry["kind"] not in KINDS:
             raise SizesError(f"{where}.kind: unknown device {entry['kind']!r} (known: {', '.join(KINDS)})")
@@ -97,13 +109,15 @@ def read_sizes(path):
         device = {"kind": kind}
         for key in ("w", "l"):
             value = _number(f"{where}.{key}", entry[key], float)
-            if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
-                raise SizesError(f"{where}.{key}: {value} um is off the {GRID_UM * 1000:g} nm grid")
+            grid = PAIR_GRID_UM if name in PAIR else GRID_UM
+            if abs(value / grid - round(value / grid)) > 1e-6:
+                raise SizesError(f"{where}.{key}: {value} um is off the {grid * 1000:g} nm grid"
+                                 + (" on which aal layout centres the pair" if name in PAIR else ""))
             if value < MINIMUM[key] - 1e-9:
                 raise SizesError(f"{where}.{key}: {value} um is below the kit's least {MINIMUM[key]} um")
             device[key] = round(value, 3)
         device["fingers"] = _number(f"{where}.fingers", entry["fingers"], int)
-        devices[name] = device | {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "label": label}
+        devices[name] = device | {"drain": drain, "gate": gate, "source": source_net, "bulk": bulk, "label": label}
     return {"source": str(path), "stage": stage, "devices": devices}
 
 
@@ -144,8 +158,8 @@ def pin_list():
     return "# name direction side\n" + "".join(f"{name} {direction} {side}\n" for name, direction, side in PINS)
 
 
-def write_views(sizes, folder):
-    """Render every view into a fresh folder beside the target, then swap it in whole."""
+def write_views(sizes, folder, extra=None):
+    """Render every view, and any extra files by name, into a fresh folder beside the target, then swap it in whole."""
     folder = Path(folder)
     environment = jinja2.Environment(
         loader=jinja2.PackageLoader("aal", "templates"), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -159,6 +173,8 @@ def write_views(sizes, folder):
             (staging / "benches" / f"{bench}.sp").write_text(deck)
         (staging / f"{CELL}.pins").write_text(pin_list())
         (staging / "sizing.json").write_text(json.dumps(sizing_record(sizes), indent=1) + "\n")
+        for name, text in (extra or {}).items():
+            (staging / name).write_text(text)
         if folder.exists():
             old = Path(tempfile.mkdtemp(prefix=f".{folder.name}-old-", dir=folder.parent))
             os.replace(folder, old / folder.name)

@@ -7,7 +7,11 @@ aal-gmid-sizer sizes analog blocks on the SKY130 process with the gm/ID method. 
     make
     make test
 
-`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/`, builds every netlist, bench and layout from source, runs the project's own guard-ring rule and then the whole sign-off (`signoff run signoff/ota5t.toml`). `make test` installs the same environment and runs pytest.
+`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/` (once; remove the folder to sweep again), sizes the stage from the tables, builds every netlist, bench and layout from source, runs the project's own guard-ring rule and then the whole sign-off (`signoff run signoff/ota5t.toml`). `make test` installs the same environment and runs pytest.
+
+The command `aal` is installed in `.venv/bin`. Put that folder on the PATH to type the commands below as written:
+
+    export PATH="$PWD/.venv/bin:$PATH"
 
 The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a sign-off run whose last line reads `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 
@@ -18,11 +22,14 @@ The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayo
 | `aal characterize --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125` | sweeps each device and corner in ngspice and writes gm/ID, ID/W, gm/gds and fT tables to `build/tables/`; `--mismatch N` adds the Pelgrom fit (`make tables` runs it with 1000 pairs) |
 | `aal plot` | draws the tables at tt and 27 C and the mismatch fit |
 | `aal size ota5t --model textbook` | prints the lesson's worked example from its own constants (`--json FILE` writes the figures, `--pair-scale` draws the pair narrower) |
-| `aal size ota5t --sizes specs/ota5t_first_cut.toml` | writes `build/ota5t/`: the netlist `ota5t.spice`, the benches, the pin list `ota5t.pins` and `sizing.json` |
+| `aal size ota5t --spec specs/slope_preamp.toml --tables build/` | sizes the stage from the tables (pair and load lengths searched, every row predicted at every corner of `signoff/ota5t.limits.toml`), prints the candidates, the predicted figures and any predicted miss, and writes `build/ota5t/`: the netlist `ota5t.spice`, the benches, the pin list `ota5t.pins`, `sizing.json` and `prediction.json` |
+| `aal size ota5t --sizes specs/ota5t_first_cut.toml` | writes the same views from fixed sizes, here the first cut of the stage |
 | `aal layout ota5t` | draws `build/gds/ota5t.gds` from `build/ota5t/sizing.json` |
-| `make views` | both of the above |
+| `make views` | sizes the stage from `specs/slope_preamp.toml` and draws its layout |
 | `make rules` | the project's own guard-ring rule on the layout |
 | `make drc`, `make lvs`, `make pex` | the sign-off's DRC, LVS, and extraction with re-simulation of the specification |
+
+The sizer rounds the pair to whole 5 um fingers, a multiple of four a side, and every other width it chooses to the 10 nm grid. `aal layout` draws any device on the kit's 5 nm grid except the pair, whose width and length must be whole multiples of 10 nm so that its rows centre on the grid; a sizes file with a pair off that grid is refused by `aal size`.
 
 ## Layout of the repository
 

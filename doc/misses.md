@@ -4,5 +4,17 @@ Each miss below is a case that fails today. A miss of the project's own tests is
 
 | Miss | Where it stands | Figures and the run that gave them |
 |---|---|---|
-| `pair_quarter_width`: a pair of 51 fingers a side instead of 204 is not caught by the ugf row, because the narrower pair keeps most of its gm on the pfet's gm/ID plateau and carries less capacitance | `ota5t:faults:pair_quarter_width` in `signoff/pending` | after extraction 10.81 MHz at ss_hot to 15.11 MHz, against 10.22 MHz with the full pair (`signoff run signoff/ota5t.toml -v` on commit f17c526) |
-| `enable_min_width`: MEN at 0.42 um with MENR unchanged is not caught by the startup row, because start-up is set by the bias node | `ota5t:faults:enable_min_width` in `signoff/pending` | after extraction 1.30 to 1.51 us against 2 us (same run); on the schematic the ugf row falls to 4.39 to 5.23 MHz (`signoff sim signoff/ota5t.toml ac --schematic` on the patched sizes) |
+| `pair_quarter_width`: a quarter of the pair's fingers is not caught by the ugf row, because the narrower pair keeps most of its gm on the pfet's gm/ID plateau and carries less capacitance | `ota5t:faults:pair_quarter_width` in `signoff/pending` | see the attempts below |
+| `enable_min_width`: MEN at 0.42 um with MENR unchanged is not caught by the startup row, because start-up is set by the bias node | `ota5t:faults:enable_min_width` in `signoff/pending` | see the attempts below |
+| The thermal noise stretch row (15 nV/rtHz) is missed at tt and ss_hot, because the load's channel noise dominates at gm/ID 10 | printed by every sign-off run; a stretch row gates nothing | 18.31, 22.12 and 14.70 nV/rtHz at tt, ss_hot and ff_cold after extraction (`signoff run signoff/ota5t.toml -v` on the sized stage, the run of `doc/sizing.md`) |
+
+## Attempts on the two uncaught faults
+
+Each design of the stage runs both faults again. The design is never weakened to catch them.
+
+| Attempt | Design | `pair_quarter_width`, ugf after extraction | `enable_min_width`, start-up after extraction | Run |
+|---|---|---|---|---|
+| 1 | first cut, 204 pair fingers a side, load 8.4/4 um | 10.81 MHz at ss_hot to 15.11 MHz with 51 fingers, against 10.22 MHz with 204 | 1.30 to 1.51 us against 2 us; on the schematic the ugf row falls to 4.39 to 5.23 MHz | `signoff run signoff/ota5t.toml -v` on commit f17c526 |
+| 2 | sized from the tables, 200 pair fingers a side, load 8.6/4 um; the faults patch the sizer's output step | 10.79 MHz at ss_hot to 15.09 MHz with 50 fingers, against 10.26 MHz with 200 | 1.28 to 1.48 us against 2 us | `signoff run signoff/ota5t.toml -v` on the sized stage, the run of `doc/sizing.md` |
+
+The table study of the plan shows no characterised pair length at which a quarter of the width leaves the plateau while the full width meets gain, and the sizer's candidate table agrees: only pair L 1 um with load L 4 um meets every row. Start-up is the charging of `ibias` on the 1 uA reference (the sizer's estimate is 0.5 to 0.7 us for the full switch), and the switch enters it only through the tail current, which falls to about 8 uA with the narrow MEN. The third attempt is the enable study of the next step, which compares another enable scheme.

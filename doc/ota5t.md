@@ -1,6 +1,6 @@
 # ota5t
 
-`ota5t` is the input stage of the single-slope ADC comparator: a PMOS differential pair with an NMOS current-mirror load and a single-ended output. The tail is a PMOS mirror of twenty units fed by a 1 uA reference that the bias generator draws out of `ibias`. An enable input switches the tail and the reference branch off between conversions and clamps the output low, so that a following inverter draws no crossover current. The n-well of the pair is tied to its common source. The sizes below are the first cut of the plan, from `specs/ota5t_first_cut.toml`.
+`ota5t` is the input stage of the single-slope ADC comparator: a PMOS differential pair with an NMOS current-mirror load and a single-ended output. The tail is a PMOS mirror of twenty units fed by a 1 uA reference that the bias generator draws out of `ibias`. An enable input switches the tail and the reference branch off between conversions and clamps the output low, so that a following inverter draws no crossover current. The n-well of the pair is tied to its common source. The sizes below are chosen by `aal size ota5t --spec specs/slope_preamp.toml --tables build/` (see `doc/sizing.md`); the first cut of the plan stays in `specs/ota5t_first_cut.toml` as a record.
 
 ## Pins
 
@@ -20,8 +20,8 @@ Every finger is its own instance in the netlist and its own poly finger in the l
 
 | Device | Type | Role | Drain, gate, source, bulk | W/L (um) x instances |
 |---|---|---|---|---|
-| M1, M2 | pfet_01v8 | input pair | `mir`/`out`, `inp`/`inn`, `tail`, `tail` | 5/1 x 204 each |
-| M3, M4 | nfet_01v8 | mirror load | `mir`/`out`, `mir`, `vss`, `vss` | 8.4/4 x 1 each |
+| M1, M2 | pfet_01v8 | input pair | `mir`/`out`, `inp`/`inn`, `tail`, `tail` | 5/1 x 200 each |
+| M3, M4 | nfet_01v8 | mirror load | `mir`/`out`, `mir`, `vss`, `vss` | 8.6/4 x 1 each |
 | M5 | pfet_01v8 | tail | `tail`, `ibias`, `s5`, `vdd` | 2/2 x 20 |
 | MR | pfet_01v8 | reference diode | `ibias`, `ibias`, `sr`, `vdd` | 2/2 x 1 |
 | MEN | pfet_01v8 | tail enable | `s5`, `en_b`, `vdd`, `vdd` | 1/0.15 x 20 |
@@ -32,30 +32,30 @@ Every finger is its own instance in the netlist and its own poly finger in the l
 
 ## Layout
 
-The cell measures 95.5 um by 59.1 um (5646 um2). The pair stands in eight rows of 50 or 52 fingers with one or two dummy fingers at each end, one device to a row in the order A B B A A B B A, so that the centroids of M1 and M2 coincide. Every drain strip is shared by two fingers and is picked up by one contact under a met2 bus for each row. The pair sits in its own n-well with an n-tap ring tied to `tail`. The tail mirror, the enable switches, MPU and the inverter's PMOS sit above it in a second n-well with an n-tap ring at `vdd`, and the load, MCL and the inverter's NMOS sit beside it in a p-tap ring at `vss`. The extracted wiring is 38.4 fF on `out` and 44.4 fF on `mir` (`signoff extract signoff/ota5t.toml`, every capacitor that touches the net), against the 80 fF estimate of the plan.
+The pair stands in rows of one device each in the order A B B A, with dummy fingers at both ends of every row, so that the centroids of M1 and M2 coincide. Every drain strip is shared by two fingers and is picked up by one contact under a met2 bus for each row. The pair sits in its own n-well with an n-tap ring tied to `tail`. The tail mirror, the enable switches, MPU and the inverter's PMOS sit above it in a second n-well with an n-tap ring at `vdd`, and the load, MCL and the inverter's NMOS sit beside it in a p-tap ring at `vss`. The sign-off's LVS gives an area of 5493.5 um2 and the extraction 715.7 fF of wiring in all (run below). The wiring of `out` and `mir` that the sizer uses was measured on the first cut (38.4 and 44.4 fF over 204 fingers, `signoff extract signoff/ota5t.toml` on commit f17c526).
 
 ## Sign-off
 
-The figures below are from `signoff run signoff/ota5t.toml -v` on commit f17c526, after `make views`, on the netlist extracted from the layout. The run ended `SIGNOFF OPEN`: DRC (the kit's KLayout deck and Magic's full rules), LVS (456 devices and 7 ports) and every binding row passed, and two planted faults stand open in `signoff/pending`. The offset row is the mean and 3 sigma of 60 mismatch samples at tt, whose values ranged from -0.77 to 2.48 mV.
+The figures below are from `signoff run signoff/ota5t.toml -v` on the sized stage (the run of `doc/sizing.md`), after `make views`, on the netlist extracted from the layout. The run ended `SIGNOFF OPEN`: DRC (the kit's KLayout deck and Magic's full rules), LVS (448 devices and 7 ports) and every binding row passed, and two planted faults stand open in `signoff/pending`. The offset row is judged on the mean and 3 sigma of 60 mismatch samples at tt. The run's `spec/values.csv` gives the mean minus 3 sigma as -0.692 mV and the mean plus 3 sigma as 2.374 mV, so the mean is 0.841 mV and sigma 0.511 mV.
 
 | Row | Limit | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| DC gain (dB) | >= 45 | 46.75 | 45.89 | 47.25 |
-| Unity-gain frequency (MHz) | >= 10 | 11.42 | 10.22 | 13.50 |
-| Offset, mean + 3 sigma (mV) | <= 4 | 2.48 | | |
-| Phase margin (deg) | >= 60 | 73.9 | 73.4 | 73.2 |
-| Supply current (uA) | <= 22 | 20.73 | 20.85 | 20.54 |
-| Start-up (us) | <= 2 | 0.73 | 0.70 | 0.79 |
-| Thermal input noise at 100 kHz (nV/rtHz), stretch | <= 15 | 18.21 | 22.00 | 14.64 |
+| DC gain (dB) | >= 45 | 46.73 | 45.89 | 47.24 |
+| Unity-gain frequency (MHz) | >= 10 | 11.45 | 10.26 | 13.54 |
+| Offset, mean + 3 sigma (mV) | <= 4 | 2.37 | | |
+| Phase margin (deg) | >= 60 | 73.9 | 73.5 | 73.2 |
+| Supply current (uA) | <= 22 | 20.72 | 20.85 | 20.54 |
+| Start-up (us) | <= 2 | 0.72 | 0.69 | 0.78 |
+| Thermal input noise at 100 kHz (nV/rtHz), stretch | <= 15 | 18.31 | 22.12 | 14.70 |
 | Power-down current at 27 C (nA), stretch | <= 10 | 0.039 | 0.038 | 0.039 |
 
-The unity-gain frequency at ss_hot is the row with the least margin, 2.2 %. The thermal noise row is a stretch row and stays unmet at tt and ss_hot, because the load's channel noise dominates at gm/ID 10.
+The unity-gain frequency at ss_hot is the row with the least margin, 2.6 %. The thermal noise row is a stretch row and stays unmet at tt and ss_hot, because the load's channel noise dominates at gm/ID 10.
 
 ## Planted faults
 
 | Fault | Must fail | Result of the same run |
 |---|---|---|
-| `load_min_length` | gain | caught: 22.06 to 25.86 dB |
+| `load_min_length` | gain | caught: 22.05 to 25.83 dB |
 | `guard_ring_deleted` | the project's guard-ring rule | caught: every gate outside a closed ring |
-| `pair_quarter_width` | ugf | not caught: 10.81 to 15.11 MHz, because 51 fingers a side keep most of gm1 on the pfet's gm/ID plateau and carry less capacitance |
-| `enable_min_width` | start-up | not caught: 1.30 to 1.51 us, because the bias node sets start-up |
+| `pair_quarter_width` | ugf | not caught: 10.79 to 15.09 MHz, because 50 fingers a side keep most of gm1 on the pfet's gm/ID plateau and carry less capacitance |
+| `enable_min_width` | start-up | not caught: 1.28 to 1.48 us, because the bias node sets start-up |
