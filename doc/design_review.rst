@@ -75,3 +75,11 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - minor
      - Wiring is stored per pair finger in the specification and scaled with each candidate's finger count.
      - The candidate table of ``doc/sizing.md``.
+   * - The verify fault may end in the sizer, and a catch by ugf or sigma depends on the draw (finding 14).
+     - serious
+     - The sizer always writes its views, and the fault's comparison rests on gain, which does not depend on the draw. The report also prints the solved operating point beside the simulated one.
+     - The ``nfet_load_pfet_table`` fault of every sign-off run (``aal verify`` at tt with 20 samples): 48.37 dB predicted against 42.46 dB simulated (``doc/verify.md``).
+   * - Verify's Monte Carlo costs a model load per sample (finding 19).
+     - minor
+     - One ngspice process per sample with one buffer, spread over a pool sized by the usable cores; the fault's comparison uses one corner and 20 samples.
+     - ``tools/benchmark_verify.py`` on 8 and on 2 cores (``doc/verify.md``).

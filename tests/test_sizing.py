@@ -12,6 +12,7 @@ from aal.cli import main
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "slope_preamp.toml"
 LIMITS = ROOT / "signoff" / "ota5t.limits.toml"
+WIRING = ROOT / "specs" / "ota5t_wiring.toml"
 COMMAND = "aal characterize --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125"
 REDUCED = ["characterize", "--device", "pfet_01v8", "--device", "nfet_01v8", "--L", "1,2,4", "--corners", "tt,ss,ff",
            "--temps", "-40,27,125", "--mismatch", "50", "--seed", "1", "--jobs", "2"]
@@ -32,13 +33,17 @@ def spec_copy(folder, old=None, new=None, lengths=True):
     if lengths:
         text = text.replace("lengths = [0.5, 1.0, 2.0, 4.0]\n\n# mirror", "lengths = [1.0]\n\n# mirror")
         text = text.replace("lengths = [0.5, 1.0, 2.0, 4.0]", "lengths = [4.0]")
-    if old is not None:
-        assert old in text, old
+    wiring = WIRING.read_text()
+    if old is not None and old in text:
         text = text.replace(old, new, 1)
+    elif old is not None:
+        assert old in wiring, old
+        wiring = wiring.replace(old, new, 1)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "specs").mkdir(exist_ok=True)
     (folder / "signoff").mkdir(exist_ok=True)
     shutil.copy(LIMITS, folder / "signoff" / LIMITS.name)
+    (folder / "specs" / WIRING.name).write_text(wiring)
     path = folder / "specs" / "spec.toml"
     path.write_text(text)
     return path
@@ -55,6 +60,7 @@ def size(spec, tables, out):
     ("gm_id = 18.0", "gmid = 18.0", "pair.gmid: unknown key"),
     ("gm_id = 18.0", 'gm_id = "18"', "pair.gm_id: must be a positive number"),
     ("gm_id = 10.0", "gm_id = true", "load.gm_id: must be a positive number"),
+    ("gm_id = 10.0\nfingers = 1", "gm_id = 10.0\nfingers = 1.5", "load.fingers: must be a whole number"),
     ('kind = "nfet_01v8"', 'kind = "nokit_01v8"', "load.kind: unknown device 'nokit_01v8'"),
     ('kind = "nfet_01v8"', 'kind = "pfet_01v8"', "load.kind: the stage needs a nfet_01v8"),
     ("finger_w = 5.0", "finger_w = 5.005", "pair.finger_w: 5.005 um is off the 10 nm grid"),
@@ -66,13 +72,15 @@ def size(spec, tables, out):
     ("out_ff_per_finger = 0.18824", "out_ff_per_finger = -0.1", "wiring.out_ff_per_finger: must be a positive number"),
     ('run = "signoff', 'runs = "signoff', "wiring.runs: unknown key"),
     ('limits = "../signoff/ota5t.limits.toml"', 'limits = "../signoff/nokit.limits.toml"', "limits: no such file"),
+    ('wiring = "ota5t_wiring.toml"', 'wiring = "nokit_wiring.toml"', "wiring: no such file"),
 ])
 def test_a_bad_specification_names_the_file_and_key_and_writes_nothing(tmp_path, capsys, old, new, words):
     spec = spec_copy(tmp_path, old, new)
     out = tmp_path / "out"
     assert size(spec, tmp_path, out) == 2
     error = capsys.readouterr().err
-    assert str(spec) in error and words in error
+    named = spec.parent / WIRING.name if words.startswith("wiring.") else spec
+    assert f"{named}: " in error and words in error
     assert not out.exists()
 
 
@@ -170,7 +178,8 @@ def test_the_first_cut_lengths_give_every_view_and_a_prediction(sized):
     names = sorted(path.relative_to(sized).as_posix() for path in sized.rglob("*") if path.is_file())
     assert names == sorted([f"benches/{name}.sp" for name in ota5t.BENCHES] + ["ota5t.pins", "ota5t.spice", "sizing.json", "prediction.json"])
     record = json.loads((sized / "prediction.json").read_text())
-    assert record["choice"] == {"pair_l": 1.0, "fingers": 200, "finger_w": 5.0, "load_l": 4.0, "load_w": pytest.approx(8.6, abs=0.2)}
+    assert record["choice"] == {"pair_l": 1.0, "fingers": 200, "finger_w": 5.0, "load_l": 4.0, "load_w": pytest.approx(8.6, abs=0.2),
+                                "load_fingers": 1}
     assert sorted(record["corners"]) == ["ff_cold", "ss_hot", "tt"]
     for corner in record["corners"].values():
         assert set(sizing.FIGURES) <= set(corner["figures"])
@@ -302,7 +311,7 @@ def test_offset_sigma_against_a_hand_calculation(sized):
     tt = record["corners"]["tt"]
     gm1, gm3 = tt["devices"]["m1"]["gm"], tt["devices"]["m3"]["gm"]
     pair_area = 200 * 5.0 * 1.0
-    load_area = record["choice"]["load_w"] * 4.0
+    load_area = record["choice"]["load_fingers"] * record["choice"]["load_w"] * 4.0
     avt_p, avt_n = fits["pfet_01v8"]["avt_mv_um"], fits["nfet_01v8"]["avt_mv_um"]
     hand = math.sqrt(2 * avt_p ** 2 / pair_area + 2 * (gm3 / gm1) ** 2 * avt_n ** 2 / load_area)
     assert tt["figures"]["offset.sigma_mv"] == pytest.approx(hand, rel=0.02)

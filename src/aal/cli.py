@@ -86,6 +86,24 @@ def layout(arguments):
     return 0
 
 
+def verify(arguments):
+    from . import verify as comparison
+
+    if arguments.block != "ota5t":
+        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t)")
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise UsageError(f"--jobs must be 1 or more, not {arguments.jobs}")
+    try:
+        misses = comparison.verify(arguments.folder, arguments.limits, arguments.corners, arguments.mc, arguments.seed,
+                                   arguments.extracted, arguments.jobs)
+    except (comparison.VerifyError, ValueError) as error:
+        raise UsageError(str(error)) from None
+    for line in misses:
+        print(line)
+    print(f"verify: {'FAIL' if misses else 'PASS'}, {len(misses)} figures outside their tolerance")
+    return 1 if misses else 0
+
+
 def characterize(arguments):
     from . import ngspice
 
@@ -142,6 +160,18 @@ def parser():
     drawing.add_argument("--sizing", help="sizing record (default build/ota5t/sizing.json)")
     drawing.add_argument("--out", help="GDS file (default build/gds/ota5t.gds)")
     drawing.set_defaults(run=layout)
+
+    checking = commands.add_parser("verify", help="compare the sizer's prediction with simulation at corners and by Monte Carlo")
+    checking.add_argument("block")
+    checking.add_argument("--corners", required=True, help="corners of the limits file, comma-separated")
+    checking.add_argument("--mc", type=int, required=True, metavar="N",
+                          help="Monte Carlo samples at each corner; at least 3, the least that gives a sigma")
+    checking.add_argument("--seed", type=int, required=True, help="seed of the whole draw")
+    checking.add_argument("--extracted", help="an extracted netlist (signoff extract) in place of the schematic")
+    checking.add_argument("--folder", default=str(BUILD / "ota5t"), help="the sized views (default build/ota5t)")
+    checking.add_argument("--limits", default="signoff/ota5t.limits.toml", help="the limits file that names the corners")
+    checking.add_argument("--jobs", type=int, help="ngspice processes at once (default the usable cores)")
+    checking.set_defaults(run=verify)
 
     sweeping = commands.add_parser("characterize", help="sweep the kit's transistors into gm/ID tables")
     sweeping.add_argument("--device", action="append", help="a kit device, pfet_01v8 or nfet_01v8 (repeat for more)")

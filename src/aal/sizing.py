@@ -29,11 +29,12 @@ SCHEMA = {
     "limits": str,
     "stage": {"vcm": float, "cload_pf": float, "itail_ua": float, "iref_ua": float},
     "pair": {"kind": str, "gm_id": float, "finger_w": float, "lengths": LENGTHS},
-    "load": {"kind": str, "gm_id": float, "lengths": LENGTHS},
+    "load": {"kind": str, "gm_id": float, "fingers": int, "lengths": LENGTHS},
     "unit": {"tail": DEVICE, "switch": DEVICE},
     "device": {name: DEVICE | {"fingers": int} for name in ("mpu", "mcl", "minvp", "minvn")},
-    "wiring": {"out_ff_per_finger": float, "mir_ff_per_finger": float, "run": str},
+    "wiring": str,
 }
+WIRING = {"wiring": {"out_ff_per_finger": float, "mir_ff_per_finger": float, "run": str}}
 
 # limits-file figure: prediction key, and how the figure meets the row
 FIGURES = {
@@ -119,6 +120,10 @@ def read_spec(path):
         if kind != ota5t.TOPOLOGY[device][0]:
             raise SpecError(f"{path}: {where}.kind: the stage needs a {ota5t.TOPOLOGY[device][0]} here, not {kind}")
 
+    wiring_path = path.parent / spec["wiring"]
+    if not wiring_path.is_file():
+        raise SpecError(f"{path}: wiring: no such file {wiring_path}")
+    spec["wiring"] = _check(wiring_path, "", ota5t.read_toml(wiring_path, SpecError), WIRING)["wiring"]
     limits_path = (path.parent / spec["limits"]).resolve()
     spec["limits_path"] = limits_path
     spec["limits_name"] = spec["limits"]
@@ -529,9 +534,10 @@ class Candidate:
 
     @property
     def area(self):
-        return 2 * self.fingers * self.pair_w * self.pair_l + 2 * self.load_w * self.load_l
+        return 2 * self.fingers * self.pair_w * self.pair_l + 2 * self.load_fingers * self.load_w * self.load_l
 
     pair_w: float = 0.0
+    load_fingers: int = 1
 
 
 def round_fingers(width, finger_w):
@@ -553,7 +559,7 @@ def device_set(spec, candidate, exact=None):
         load = Device(spec["load"]["kind"], exact["load"], candidate.load_l, 1)
     else:
         pair = Device(spec["pair"]["kind"], pair_w, candidate.pair_l, candidate.fingers)
-        load = Device(spec["load"]["kind"], candidate.load_w, candidate.load_l, 1)
+        load = Device(spec["load"]["kind"], candidate.load_w, candidate.load_l, spec["load"]["fingers"])
     return {
         "m1": pair, "m2": pair, "m3": load, "m4": load,
         "m5": Device(unit["kind"], unit["w"], unit["l"], spec["units"]),
@@ -591,7 +597,8 @@ def size_candidate(spec, kit, candidate):
     pair, load = widths_at_reference(spec, kit, candidate, point["devices"]["m1"]["vds"], point["devices"]["m3"]["vds"])
     candidate.pair_w = spec["pair"]["finger_w"]
     candidate.fingers = round_fingers(pair, candidate.pair_w)
-    candidate.load_w = max(ota5t.MINIMUM["w"], on_grid(load))
+    candidate.load_fingers = spec["load"]["fingers"]
+    candidate.load_w = max(ota5t.MINIMUM["w"], on_grid(load / candidate.load_fingers))
     sizes = device_set(spec, candidate)
     wiring = {"out": spec["wiring"]["out_ff_per_finger"] * candidate.fingers,
               "mir": spec["wiring"]["mir_ff_per_finger"] * candidate.fingers}
@@ -649,7 +656,7 @@ def stage_sizes(spec, chosen):
 
 def prediction_record(spec, kit, candidates, chosen):
     def rounded(value):
-        return round(value, 6) if isinstance(value, float) else value
+        return float(f"{value:.6g}") if isinstance(value, float) else value
 
     corners = {}
     for corner in spec["corners"]:
@@ -671,7 +678,7 @@ def prediction_record(spec, kit, candidates, chosen):
         "limits": spec["limits_name"],
         "tables": str(kit.folder),
         "choice": {"pair_l": chosen.pair_l, "fingers": chosen.fingers, "finger_w": chosen.pair_w,
-                   "load_l": chosen.load_l, "load_w": chosen.load_w},
+                   "load_l": chosen.load_l, "load_w": chosen.load_w, "load_fingers": chosen.load_fingers},
         "margins": {name: rounded(value) for name, value in chosen.margins.items()},
         "misses": [{"row": row, "corner": corner, "value": rounded(value)} for row, corner, value in chosen.misses],
         "corners": corners,
@@ -701,7 +708,8 @@ def report(spec, kit, candidates, chosen):
         lines.append(f"{mark} {c.pair_l:5g}  {c.fingers:7d}  {c.load_l:6g}  {c.load_w:6g}  "
                      + "  ".join(f"{100 * c.margins[name]:12.1f}" for name in names) + f"  {100 * c.least:10.1f}")
     lines += ["", f"chosen: pair L {chosen.pair_l:g} um, {chosen.fingers} fingers of {chosen.pair_w:g} um a side; "
-                  f"load L {chosen.load_l:g} um, W {chosen.load_w:g} um", "",
+                  f"load L {chosen.load_l:g} um, {chosen.load_fingers} finger{'s' if chosen.load_fingers != 1 else ''} "
+                  f"of {chosen.load_w:g} um a side", "",
               "predicted at each corner",
               "  figure                      " + "  ".join(f"{c['name']:>9}" for c in spec["corners"])]
     shown = [("DC gain (dB)", "gain_db", 2), ("unity-gain frequency (MHz)", "ugf_mhz", 2), ("phase margin (deg)", "pm_deg", 1),

@@ -24,6 +24,7 @@ The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayo
 | `aal size ota5t --model textbook` | prints the lesson's worked example from its own constants (`--json FILE` writes the figures, `--pair-scale` draws the pair narrower) |
 | `aal size ota5t --spec specs/slope_preamp.toml --tables build/` | sizes the stage from the tables (pair and load lengths searched, every row predicted at every corner of `signoff/ota5t.limits.toml`), prints the candidates, the predicted figures and any predicted miss, and writes `build/ota5t/`: the netlist `ota5t.spice`, the benches, the pin list `ota5t.pins`, `sizing.json` and `prediction.json` |
 | `aal size ota5t --sizes specs/ota5t_first_cut.toml` | writes the same views from fixed sizes, here the first cut of the stage |
+| `aal verify ota5t --corners tt,ss_hot,ff_cold --mc 40 --seed 11` | runs the ac bench at each corner and the offset bench 40 times at each corner on the kit's mismatch section, compares them with `build/ota5t/prediction.json` and fails (exit 1) unless gain is within 2 dB, unity-gain frequency within 20 % and offset sigma within 30 %; the report goes to `build/ota5t/verify/report.md`, and `--extracted FILE` runs it on an extracted netlist |
 | `aal layout ota5t` | draws `build/gds/ota5t.gds` from `build/ota5t/sizing.json` |
 | `make views` | sizes the stage from `specs/slope_preamp.toml` and draws its layout |
 | `make rules` | the project's own guard-ring rule on the layout |
