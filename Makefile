@@ -7,7 +7,7 @@ CONFIG = signoff/ota5t.toml
 CHARACTERIZE = --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125
 TABLES = build/tables/mismatch.json
 
-.PHONY: all install tables views rules test drc lvs pex signoff
+.PHONY: all install tables views rules test drc lvs pex signoff wiring
 
 all: install tables views rules signoff
 
@@ -45,3 +45,8 @@ lvs: views
 
 pex: views
 	signoff run $(CONFIG) --only pex,spec
+
+# wiring of out and mir per pair finger for the sizer, measured on the extracted layout (not run by CI)
+wiring: views
+	signoff extract $(CONFIG)
+	$(PYTHON) tools/wiring.py

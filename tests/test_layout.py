@@ -9,6 +9,7 @@ from aal import ota5t as stage
 from aal.layout import layers as L
 from aal.layout import ota5t
 from aal.layout.geometry import SD_END_UM, SD_INNER_UM
+from aal.layout.primitives import CONTACT_REACH
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -98,6 +99,57 @@ def test_dummies_stand_at_both_ends_of_every_row(first_cut, fingers):
                     assert island.strips[index] == island.strips[index + 1] == "tail"
 
 
+# mirror load
+
+def load_sizing(first_cut, fingers):
+    width = round(8.6 / fingers, 2)
+    return changed(first_cut, m3={"w": width, "fingers": fingers}, m4={"w": width, "fingers": fingers})
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+def test_load_dummies_stand_at_both_ends_beside_vss(first_cut, fingers):
+    drawn = ota5t.draw(load_sizing(first_cut, fingers))
+    tags = [tag for island in drawn.load for tag in island.tags]
+    assert tags[0] == tags[-1] == "D" and tags.count("D") == 2
+    assert tags.count("A") == tags.count("B") == fingers
+    for island in drawn.load:
+        for index, tag in enumerate(island.tags):
+            if tag == "D":
+                assert island.gates[index] == "vss"
+                assert island.strips[index] == island.strips[index + 1] == "vss"
+            else:
+                assert island.gates[index] == "mir"
+                assert sorted(island.strips[index:index + 2]) == sorted(["vss", ota5t.DRAIN[tag]])
+
+
+def test_load_dummy_gates_stay_off_the_mirror_bar(first_cut):
+    drawn = ota5t.draw(load_sizing(first_cut, 2))
+    for island in drawn.load:
+        for index in (index for index, tag in enumerate(island.tags) if tag == "D"):
+            x0, x1 = island.gate_span(index)
+            bar = (island.top, island.top + CONTACT_REACH)
+            above = [box for box in drawn.canvas.shapes[L.POLY] if box.x0 < x1 and x0 < box.x1 and bar[0] < box.y1 and box.y0 < bar[1]]
+            assert max(box.y1 for box in above) == island.top + L.POLY_ENDCAP
+
+
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_load_centroids_coincide(first_cut, fingers):
+    drawn = ota5t.draw(load_sizing(first_cut, fingers))
+    sums = {"A": 0, "B": 0}
+    for island in drawn.load:
+        for index, tag in enumerate(island.tags):
+            if tag != "D":
+                sums[tag] += sum(island.gate_span(index))
+    assert sums["A"] == sums["B"]
+    assert len({island.y for island in drawn.load}) == 1
+
+
+def test_two_load_fingers_are_a_b_b_a(first_cut):
+    drawn = ota5t.draw(load_sizing(first_cut, 2))
+    assert "".join(tag for island in drawn.load for tag in island.tags) == "DABBAD"
+    assert [island.strips for island in drawn.load] == [["vss", "vss", "mir"], ["vss", "out", "vss"], ["mir", "vss", "vss"]]
+
+
 # drawn geometry
 
 def test_strips_are_as_long_as_the_netlist_assumes(first_cut):
@@ -143,7 +195,7 @@ def test_every_gate_lies_inside_a_guard_ring(first_cut, tmp_path):
     path = tmp_path / "ota5t.gds"
     ota5t.write(first_cut, path)
     outside, total = rule.check(*rule.load(str(path), "ota5t"))
-    assert (outside, total) == (0, 456 + 24)
+    assert (outside, total) == (0, 456 + 24 + 2)
 
 
 def test_without_the_guard_rings_the_rule_fails(first_cut, tmp_path, monkeypatch):

@@ -56,6 +56,16 @@ def test_subcircuit_ports_and_terminals(written):
     assert "xmenr sr en_b vdd vdd " in netlist
 
 
+def test_two_load_fingers_are_two_instances_a_device(tmp_path):
+    sizes = edited(tmp_path, "w = 8.4\nl = 4.0\nfingers = 1", "w = 4.2\nl = 4.0\nfingers = 2", 2)
+    folder = tmp_path / "out"
+    assert main(["size", "ota5t", "--sizes", str(sizes), "--out", str(folder)]) == 0
+    netlist = (folder / "ota5t.spice").read_text()
+    assert [line.split()[0] for line in netlist.splitlines() if line.startswith(("xm3", "xm4"))] == ["xm3_0", "xm3_1", "xm4_0", "xm4_1"]
+    assert "xm3_1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 " in netlist
+    assert "xm4_0 out mir vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 " in netlist
+
+
 def test_junctions_follow_the_finger_geometry():
     from aal.layout.geometry import SD_END_UM, SD_INNER_UM
 

@@ -60,7 +60,7 @@ def size(spec, tables, out):
     ("gm_id = 18.0", "gmid = 18.0", "pair.gmid: unknown key"),
     ("gm_id = 18.0", 'gm_id = "18"', "pair.gm_id: must be a positive number"),
     ("gm_id = 10.0", "gm_id = true", "load.gm_id: must be a positive number"),
-    ("gm_id = 10.0\nfingers = 1", "gm_id = 10.0\nfingers = 1.5", "load.fingers: must be a whole number"),
+    ("gm_id = 10.0\nfingers = 2", "gm_id = 10.0\nfingers = 1.5", "load.fingers: must be a whole number"),
     ('kind = "nfet_01v8"', 'kind = "nokit_01v8"', "load.kind: unknown device 'nokit_01v8'"),
     ('kind = "nfet_01v8"', 'kind = "pfet_01v8"', "load.kind: the stage needs a nfet_01v8"),
     ("finger_w = 5.0", "finger_w = 5.005", "pair.finger_w: 5.005 um is off the 10 nm grid"),
@@ -69,7 +69,7 @@ def size(spec, tables, out):
     ("itail_ua = 20.0", "itail_ua = 20.5", "stage.itail_ua: 20.5 uA is not a whole number"),
     ("w = 0.42\nl = 0.15\nfingers = 1\n\n[device.mcl]", "w = 0.42\nl = 0.15\nfingers = 0\n\n[device.mcl]",
      "device.mpu.fingers: must be a whole number of 1 or more"),
-    ("out_ff_per_finger = 0.18824", "out_ff_per_finger = -0.1", "wiring.out_ff_per_finger: must be a positive number"),
+    ("out_ff_per_finger = ", "out_ff_per_finger = -0.1\n# ", "wiring.out_ff_per_finger: must be a positive number"),
     ('run = "signoff', 'runs = "signoff', "wiring.runs: unknown key"),
     ('limits = "../signoff/ota5t.limits.toml"', 'limits = "../signoff/nokit.limits.toml"', "limits: no such file"),
     ('wiring = "ota5t_wiring.toml"', 'wiring = "nokit_wiring.toml"', "wiring: no such file"),
@@ -178,8 +178,8 @@ def test_the_first_cut_lengths_give_every_view_and_a_prediction(sized):
     names = sorted(path.relative_to(sized).as_posix() for path in sized.rglob("*") if path.is_file())
     assert names == sorted([f"benches/{name}.sp" for name in ota5t.BENCHES] + ["ota5t.pins", "ota5t.spice", "sizing.json", "prediction.json"])
     record = json.loads((sized / "prediction.json").read_text())
-    assert record["choice"] == {"pair_l": 1.0, "fingers": 200, "finger_w": 5.0, "load_l": 4.0, "load_w": pytest.approx(8.6, abs=0.2),
-                                "load_fingers": 1}
+    assert record["choice"] == {"pair_l": 1.0, "fingers": 200, "finger_w": 5.0, "load_l": 4.0, "load_w": pytest.approx(4.3, abs=0.1),
+                                "load_fingers": 2}
     assert sorted(record["corners"]) == ["ff_cold", "ss_hot", "tt"]
     for corner in record["corners"].values():
         assert set(sizing.FIGURES) <= set(corner["figures"])
@@ -195,6 +195,7 @@ def test_the_chosen_finger_count_is_drawn(sized):
     drawn = drawing.draw(json.loads((sized / "sizing.json").read_text()))
     assert sum(finger.tag == "A" for finger in drawn.fingers) == 200
     assert sum(finger.tag == "B" for finger in drawn.fingers) == 200
+    assert "".join(tag for island in drawn.load for tag in island.tags) == "DABBAD"
 
 
 @pytest.mark.parametrize("width, fingers", [(985.2, 200), (980.0, 196), (980.1, 200), (1000.0, 200), (1000.1, 204), (3.0, 8)])

@@ -18,6 +18,7 @@ KINDS = ("pfet_01v8", "nfet_01v8")
 GRID_UM = 0.005
 PAIR_GRID_UM = 0.01
 PAIR = ("m1", "m2")
+END_DRAINS = ("m3",)
 MINIMUM = {"w": 0.42, "l": 0.15}
 
 # name: kind, drain, gate, source, bulk, label
@@ -121,10 +122,13 @@ def sizes_from(path, stage, table):
     return {"source": str(path), "stage": stage, "devices": devices}
 
 
-def junctions(device):
-    """ad, as, pd and ps of one finger, as Magic extracts them: a shared strip is split between its two fingers."""
+def junctions(device, name=""):
+    """ad, as, pd and ps of one finger, as Magic extracts them: a shared strip is split between its two fingers.
+
+    The load's diode M3 keeps a drain strip of its own at each end of its fingers in the interleaved load row.
+    """
     w = device["w"]
-    if device["fingers"] > 1:
+    if device["fingers"] > 1 and name not in END_DRAINS:
         area, perimeter = w * SD_INNER_UM / 2, w + SD_INNER_UM
     else:
         area, perimeter = w * SD_END_UM, 2 * (w + SD_END_UM)
@@ -133,7 +137,7 @@ def junctions(device):
 
 def instance_lines(name, device):
     terminals = " ".join(device[key] for key in ("drain", "gate", "source", "bulk"))
-    sizes = {"w": device["w"], "l": device["l"]} | junctions(device)
+    sizes = {"w": device["w"], "l": device["l"]} | junctions(device, name)
     values = " ".join(f"{key}={value:.6g}" for key, value in sizes.items())
     model = f"sky130_fd_pr__{device['kind']}"
     if device["fingers"] == 1:

@@ -348,7 +348,7 @@ def operating_point(spec, kit, sizes, corner):
     for name, net, reverse in (("m1", "mir", vtail - vmir), ("m2", "out", vtail - vout), ("m3", "mir", vmir),
                                ("m4", "out", vout), ("m5", "tail", vdd - drop_5 - vtail)):
         device = sizes[name]
-        geometry = ota5t.junctions({"w": device.w, "fingers": device.fingers})
+        geometry = ota5t.junctions({"w": device.w, "fingers": device.fingers}, name)
         table = kit.junctions[device.kind, process]
         junction[name] = device.fingers * table.capacitance(temperature, min(max(reverse, 0.0), 1.8), geometry["ad"],
                                                              geometry["pd"], device.w)

@@ -245,6 +245,7 @@ class Drawn:
     canvas: Canvas
     fingers: list = field(default_factory=list)
     rows: list = field(default_factory=list)
+    load: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     points: dict = field(default_factory=dict)
 
@@ -432,6 +433,34 @@ def draw_pair(drawn, pair, interleave="rows"):
 ISLAND_GAP = 1200       # between the islands of a block, room for a met2 jog
 BLOCK_MARGIN = 1000     # block islands to the inner edge of their ring
 LOAD_DRAINS = 450       # the load's mirror bus above its output bus
+LOAD_BREAK = L.DIFF_SPACE
+
+
+def load_plan(fingers):
+    """Islands of the mirror load: M3 (A) and M4 (B) in common-centroid order with a dummy at each end of the row.
+
+    The fingers are chained from each end towards the middle. A finger shares a strip with its outer neighbour
+    where the nets allow and starts a new island with its source outwards where they don't, so that every dummy
+    stands between vss strips.
+    """
+    tags = _pattern(2 * fingers, "A")
+
+    def inward(order):
+        pieces = [Piece(["vss", "vss"], ["D"])]
+        for tag in order:
+            last = pieces[-1]
+            if last.strips[-1] in ("vss", DRAIN[tag]):
+                far = DRAIN[tag] if last.strips[-1] == "vss" else "vss"
+                pieces[-1] = Piece(last.strips + [far], last.tags + [tag])
+            else:
+                pieces.append(Piece(["vss", DRAIN[tag]], [tag]))
+        return pieces
+
+    left = inward(tags[:fingers])
+    right = [piece.mirrored() for piece in reversed(inward(tags[fingers:][::-1]))]
+    if left[-1].strips[-1] == right[0].strips[0]:
+        return left[:-1] + [left[-1].then(right[0])] + right[1:]
+    return left + right
 
 
 def _alternating(fingers, source, drain):
@@ -447,6 +476,30 @@ def _draw_barred(canvas, island):
     """An island whose fingers all share one gate net, cut on a poly bar above the diffusion."""
     draw_island(canvas, island, L.POLY_ENDCAP, CONTACT_REACH)
     return gate_bar(canvas, island, "top")
+
+
+def _active(island):
+    return [index for index, tag in enumerate(island.tags) if tag != "D"]
+
+
+def _draw_load_island(canvas, island):
+    """A load island: the active fingers cut on a poly bar above the diffusion, each dummy cut below it and tied
+    in li to the outer strip of its end, which is a vss source."""
+    dummy = [tag == "D" for tag in island.tags]
+    above = [L.POLY_ENDCAP if flag else CONTACT_REACH for flag in dummy]
+    below = [CONTACT_REACH if flag else L.POLY_ENDCAP for flag in dummy]
+    draw_island(canvas, island, below, above, implant=False)
+    half = L.LI_MIN // 2
+    y_strap = island.y + snap(min(island.w // 2, 300))
+    for index in (index for index, flag in enumerate(dummy) if flag):
+        strip = 0 if index < len(island.gates) // 2 else len(island.strips) - 1
+        if island.strips[strip] != "vss":
+            raise SizingError("a dummy of the load must stand at an end of the row beside vss")
+        x_cut, y_cut = gate_contact(canvas, island, index, "bottom")
+        x_strip = island.strip_x(strip)
+        canvas.rect(L.LI, min(x_cut, x_strip) - half, y_cut - half, max(x_cut, x_strip) + half, y_cut + half)
+        canvas.rect(L.LI, x_strip - half, y_cut, x_strip + half, y_strap)
+    return gate_bar(canvas, island, "top", fingers=_active(island))
 
 
 def _sources(canvas, island, net, rail_y):
@@ -477,15 +530,18 @@ def draw_load(drawn, table, left, line):
             raise SizingError(f"{device.name}: w of {device.w / 1000} um is too narrow for the load's two drain buses")
     x = left + L.TAP_WIDTH + BLOCK_MARGIN
     if (m3.w, m3.l, m3.fingers) == (m4.w, m4.l, m4.fingers):
-        tags = _pattern(2 * m3.fingers, "A")
-        strips = ["vss" if index % 2 else DRAIN[tags[min(index, len(tags) - 1)]] for index in range(len(tags) + 1)]
-        loads = [_island(x, top, m3, strips, "mir", list(tags))]
+        loads = []
+        for piece in load_plan(m3.fingers):
+            gates = ["vss" if tag == "D" else "mir" for tag in piece.tags]
+            loads.append(Island(x, top - m3.w, "n", m3.w, m3.l, piece.strips, gates, INNER, END, piece.tags))
+            x = loads[-1].x1 + LOAD_BREAK
     else:
         loads = [_island(x, top, m3, _alternating(m3.fingers, "vss", "mir"), "mir")]
         loads.append(_island(loads[0].x1 + ISLAND_GAP, top, m4, _alternating(m4.fingers, "vss", "out"), "mir"))
     clamp = _island(loads[-1].x1 + ISLAND_GAP, top, mcl, _alternating(mcl.fingers, "vss", "out"), "en_b")
     inverter = _island(clamp.x1 + ISLAND_GAP, top, minvn, _alternating(minvn.fingers, "vss", "en_b"), "en")
     islands = loads + [clamp, inverter]
+    drawn.load = loads
     x_enb = inverter.strip_x(len(inverter.strips) - 1 if inverter.strips[-1] == "en_b" else len(inverter.strips) - 2)
     x_en = inverter.x1 + 700
     bottom = min(island.y for island in islands) - BLOCK_MARGIN - L.TAP_WIDTH
@@ -494,21 +550,27 @@ def draw_load(drawn, table, left, line):
     drawn.rings.append((ring, "p", ("bottom",)))
     canvas.rect(L.MET1, ring.x0, rail - L.TAP_WIDTH // 2, ring.x1, rail + L.TAP_WIDTH // 2)
 
-    bars = [_draw_barred(canvas, island) for island in islands]
+    # one implant over the load, whose islands stand closer than twice its enclosure
+    grow = L.IMPLANT_ENCLOSURE
+    canvas.rect(L.NSDM, loads[0].x - grow, min(island.y for island in loads) - grow, loads[-1].x1 + grow, top + grow)
+    bars = [_draw_load_island(canvas, island) for island in loads] + [_draw_barred(canvas, island) for island in (clamp, inverter)]
     for island in islands:
         _sources(canvas, island, "vss", rail)
     bar_y = top + CONTACT_OFFSET
 
-    # mirror node: drains, the gates' bar and the trunk
-    mir_x = [x for island in loads for x in _drains(canvas, island, "mir", y_mir)]
+    # mirror node: M3's drains strapped in li to the gates' bar, which goes to the trunk from its left end
+    canvas.rect(L.LI, bars[0].x0, bars[0].y0, bars[len(loads) - 1].x1, bars[0].y1)
+    half = L.LI_MIN // 2
+    for island in loads:
+        for index, strip in enumerate(island.strips):
+            if strip == "mir":
+                x, _ = strip_cut(canvas, island, index, y_mir)
+                canvas.rect(L.LI, x - half, y_mir, x + half, bar_y)
     out_x = [x for island in loads for x in _drains(canvas, island, "out", y_out)]
-    if len(bars) > 1:
-        for a, b in zip(bars[:len(loads) - 1], bars[1:len(loads)]):
-            canvas.rect(L.LI, a.x1, a.y0, b.x0, a.y1)
-    x_gate = loads[0].gate_x(0)
+    x_gate = loads[0].gate_x(_active(loads[0])[0])
     stack(canvas, x_gate, bar_y, "li", "met2")
     vbar(canvas, "met2", x_gate, bar_y, y_mir, BUS)
-    hbar(canvas, "met2", trunks["mir"], max(mir_x + [x_gate]), y_mir, BUS)
+    hbar(canvas, "met2", trunks["mir"], x_gate, y_mir, BUS)
     stack(canvas, trunks["mir"], y_mir, "met2", "met3", along="x")
     reach["mir"].append((trunks["mir"], y_mir))
 

@@ -221,15 +221,16 @@ def gate_contact(canvas, island, index, side, top="li", npc=True):
     return x, y
 
 
-def gate_bar(canvas, island, side, cuts=None):
-    """A poly bar joining every finger beyond the diffusion, with cuts and a li strip over them.
-    Returns the li strip's box; the fingers must reach CONTACT_REACH on that side."""
+def gate_bar(canvas, island, side, cuts=None, fingers=None):
+    """A poly bar joining every finger (or the consecutive fingers listed) beyond the diffusion, with cuts and a
+    li strip over them. Returns the li strip's box; the fingers must reach CONTACT_REACH on that side."""
     near, far = _outward(island, side, BAR_START), _outward(island, side, CONTACT_REACH)
-    centres = cuts if cuts is not None else [island.gate_x(index) for index in range(len(island.gates))]
+    fingers = list(range(len(island.gates)) if fingers is None else fingers)
+    centres = cuts if cuts is not None else [island.gate_x(index) for index in fingers]
     centres = _spread(centres, L.CUT + L.CUT_SPACE)
     half = L.CUT // 2
-    left = min(island.gate_span(0)[0], centres[0] - half - L.CUT_POLY_ENCLOSURE_ONE)
-    right = max(island.gate_span(len(island.gates) - 1)[1], centres[-1] + half + L.CUT_POLY_ENCLOSURE_ONE)
+    left = min(island.gate_span(fingers[0])[0], centres[0] - half - L.CUT_POLY_ENCLOSURE_ONE)
+    right = max(island.gate_span(fingers[-1])[1], centres[-1] + half + L.CUT_POLY_ENCLOSURE_ONE)
     canvas.rect(L.POLY, left, near, right, far)
     y = _outward(island, side, CONTACT_OFFSET)
     for x in centres:
