@@ -7,7 +7,7 @@ CONFIG = signoff/ota5t.toml
 CHARACTERIZE = --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125
 TABLES = build/tables/mismatch.json
 
-.PHONY: all install tables views rules test drc lvs pex signoff wiring
+.PHONY: all install tables views stage slope rules test drc lvs pex signoff wiring
 
 all: install tables views rules signoff
 
@@ -24,15 +24,21 @@ tables: $(TABLES)
 $(TABLES): | install
 	$(AAL) characterize $(CHARACTERIZE) --mismatch 1000 --seed 1
 
-views: install $(TABLES)
+views: stage slope
+
+stage: install $(TABLES)
 	$(AAL) size ota5t --spec specs/slope_preamp.toml --tables build/
 	$(AAL) layout ota5t
+
+slope: install $(TABLES)
+	$(AAL) size slope-comparator --spec specs/slope_comparator.toml --tables build/
 
 rules: install
 	$(PYTHON) rules/guard_ring.py build/gds/ota5t.gds --cell ota5t
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/slope_comparator.toml
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -47,6 +53,6 @@ pex: views
 	signoff run $(CONFIG) --only pex,spec
 
 # wiring of out and mir per pair finger for the sizer, measured on the extracted layout (not run by CI)
-wiring: views
+wiring: stage
 	signoff extract $(CONFIG)
 	$(PYTHON) tools/wiring.py

@@ -83,3 +83,19 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - minor
      - One ngspice process per sample with one buffer, spread over a pool sized by the usable cores; the fault's comparison uses one corner and 20 samples.
      - ``tools/benchmark_verify.py`` on 8 and on 2 cores (``doc/verify.md``).
+   * - A counter window of 256 counts has no room for the ramp's spread over the kit's resistor and capacitor corners (finding 15), and two such corners did not bound the slope (finding 23).
+     - serious
+     - 512 counts; the ramp current is set by ``vref`` across the resistor through a regulator, so only R C moves the slope (-24 % and +29 %), and the nominal span is 330 counts.
+     - The span and overflow rows of ``signoff run signoff/slope_comparator.toml`` at all seven corners on the schematic: 252.1 counts at ff_cold_rc_low and 485 edges at ss_hot_rc_high (``doc/slope_comparator.md``).
+   * - Start-up counted as conversion time merges the codes near zero (finding 16), and the reset state depends on the code, so code 1 trips early (finding 20).
+     - serious
+     - ``rst`` is held 2.2 us after ``en``; ``out`` is held low while ``rst`` is high, and a 20 mV pedestal gives every code the same start behind the ramp buffer.
+     - Codes 1 and 3 at every corner of the same run: step near zero -0.0001 to 0.0018 LSB.
+   * - The LSB and the rounding behind the linearity rows were not defined (finding 21).
+     - serious
+     - ``aal.counter`` computes every figure but the full-scale count from unrounded trip times with one LSB = (t253 - t3)/250, and counts clock edges in (0, t253].
+     - ``tests/test_counter.py``: synthetic trip times pin each formula, a case just past each limit, the clock edge off by one, missing, early and garbled trips.
+   * - The untrimmed gain-error stretch row cannot be met (finding 22).
+     - minor (stretch row)
+     - None in this release; the ramp is trimmed in the next one.
+     - The gain-error figure at every corner: 0.8 to 73.2 % on the schematic; listed in ``doc/misses.md``.

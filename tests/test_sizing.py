@@ -14,17 +14,6 @@ SPEC = ROOT / "specs" / "slope_preamp.toml"
 LIMITS = ROOT / "signoff" / "ota5t.limits.toml"
 WIRING = ROOT / "specs" / "ota5t_wiring.toml"
 COMMAND = "aal characterize --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125"
-REDUCED = ["characterize", "--device", "pfet_01v8", "--device", "nfet_01v8", "--L", "1,2,4", "--corners", "tt,ss,ff",
-           "--temps", "-40,27,125", "--mismatch", "50", "--seed", "1", "--jobs", "2"]
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """A build folder with tables of the two lengths of the first cut at the three corners of the limits file."""
-    build = tmp_path_factory.mktemp("build")
-    assert main(REDUCED + ["--out", str(build / "tables")]) == 0
-    shutil.rmtree(build / "tables" / "runs")
-    return build
 
 
 def spec_copy(folder, old=None, new=None, lengths=True):

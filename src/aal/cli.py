@@ -18,8 +18,10 @@ class UsageError(Exception):
 
 
 def size(arguments):
+    if arguments.block == "slope-comparator":
+        return size_slope(arguments)
     if arguments.block != "ota5t":
-        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t)")
+        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t, slope-comparator)")
     chosen = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--spec", arguments.spec)) if value]
     if len(chosen) != 1:
         raise UsageError("give exactly one of --sizes FILE, --model NAME or --spec FILE")
@@ -49,6 +51,22 @@ def size_tables(arguments):
     except sizing.SizingError as error:
         raise UsageError(str(error)) from None
     print(f"ota5t: netlist, benches, pin list, sizing and prediction written to {folder}/")
+    return 0
+
+
+def size_slope(arguments):
+    from . import sizing, slope_comparator
+
+    stray = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--json", arguments.json),
+                                      ("--pair-scale", arguments.pair_scale != 1.0)) if value]
+    if stray:
+        raise UsageError(f"{stray[0]} does not go with slope-comparator")
+    try:
+        folder = slope_comparator.size(arguments.spec or "specs/slope_comparator.toml", arguments.tables or BUILD,
+                                       arguments.out or BUILD / "slope_comparator")
+    except sizing.SizingError as error:
+        raise UsageError(str(error)) from None
+    print(f"slope_comparator: netlist, benches, pin list and sizing written to {folder}/")
     return 0
 
 
@@ -145,7 +163,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     sizing = commands.add_parser("size", help="size a block and write its netlist, benches and pin list")
-    sizing.add_argument("block")
+    sizing.add_argument("block", help="ota5t or slope-comparator")
     sizing.add_argument("--sizes", help="a sizes file (TOML) with every device's w, l and fingers")
     sizing.add_argument("--model", help="a named model of the lesson")
     sizing.add_argument("--spec", help="a sizing specification (TOML)")

@@ -163,21 +163,23 @@ def pin_list():
 
 
 def write_views(sizes, folder, extra=None):
-    """Render every view, and any extra files by name, into a fresh folder beside the target, then swap it in whole."""
-    folder = Path(folder)
+    """Render every view, and any extra files by name, and swap them into the folder whole."""
     environment = jinja2.Environment(
         loader=jinja2.PackageLoader("aal", "templates"), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    files = {f"{CELL}.spice": netlist(sizes, environment), f"{CELL}.pins": pin_list(),
+             "sizing.json": json.dumps(sizing_record(sizes), indent=1) + "\n"}
+    files |= {f"benches/{bench}.sp": environment.get_template(f"{bench}.sp.j2").render(**sizes["stage"]) for bench in BENCHES}
+    return write_files(files | (extra or {}), folder)
+
+
+def write_files(files, folder):
+    """Write files by relative name into a fresh folder beside the target, then swap it in whole."""
+    folder = Path(folder)
     folder.parent.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=f".{folder.name}-", dir=folder.parent))
     try:
-        (staging / "benches").mkdir()
-        (staging / f"{CELL}.spice").write_text(netlist(sizes, environment))
-        for bench in BENCHES:
-            deck = environment.get_template(f"{bench}.sp.j2").render(**sizes["stage"])
-            (staging / "benches" / f"{bench}.sp").write_text(deck)
-        (staging / f"{CELL}.pins").write_text(pin_list())
-        (staging / "sizing.json").write_text(json.dumps(sizing_record(sizes), indent=1) + "\n")
-        for name, text in (extra or {}).items():
+        for name, text in files.items():
+            (staging / name).parent.mkdir(parents=True, exist_ok=True)
             (staging / name).write_text(text)
         if folder.exists():
             old = Path(tempfile.mkdtemp(prefix=f".{folder.name}-old-", dir=folder.parent))

@@ -146,7 +146,8 @@ def read_limits(path, spec_path):
         for key, kind in (("name", str), ("process", str), ("vdd", (int, float)), ("temp", (int, float))):
             if not isinstance(corner.get(key), kind) or isinstance(corner.get(key), bool):
                 raise SpecError(f"{path}: corner[{index}].{key}: missing or of the wrong type")
-        found.append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])})
+        found.append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
+                     | {key: corner[key] for key in ("res", "cap") if key in corner})
     for index, row in enumerate(rows):
         if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
             raise SpecError(f"{path}: spec[{index}]: needs a name and a figure")

@@ -1,13 +1,13 @@
 # aal-gmid-sizer
 
-aal-gmid-sizer sizes analog blocks on the SKY130 process with the gm/ID method. It characterises the kit's transistors in ngspice, sizes a circuit from the tables, writes the netlist and testbenches, checks its predictions against simulation, draws the layout with gdstk and hands the result to the sign-off command `signoff`. The first block is `ota5t`, the PMOS-input five-transistor stage of a single-slope ADC comparator.
+aal-gmid-sizer sizes analog blocks on the SKY130 process with the gm/ID method. It characterises the kit's transistors in ngspice, sizes a circuit from the tables, writes the netlist and testbenches, checks its predictions against simulation, draws the layout with gdstk and hands the result to the sign-off command `signoff`. The first block is `ota5t`, the PMOS-input five-transistor stage of a single-slope ADC comparator. The second, `slope_comparator`, is that stage with a ramp buffer, a ramp generator and an inverter as the comparator of a single-slope ADC, with a Python counter model (`aal.counter`) that turns its trip times into the converter's figures.
 
 ## Getting started
 
     make
     make test
 
-`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/` (once; remove the folder to sweep again), sizes the stage from the tables, builds every netlist, bench and layout from source, runs the project's own guard-ring rule and then the whole sign-off (`signoff run signoff/ota5t.toml`). `make test` installs the same environment and runs pytest.
+`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/` (once; remove the folder to sweep again), sizes the stage from the tables, builds every netlist, bench and layout from source, runs the project's own guard-ring rule and then the whole sign-off of both blocks (`signoff run signoff/ota5t.toml` and `signoff run signoff/slope_comparator.toml`; the slope comparator has no layout yet and is judged on its schematic). `make test` installs the same environment and runs pytest.
 
 The command `aal` is installed in `.venv/bin`. Put that folder on the PATH to type the commands below as written:
 
@@ -26,7 +26,8 @@ The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayo
 | `aal size ota5t --sizes specs/ota5t_first_cut.toml` | writes the same views from fixed sizes, here the first cut of the stage |
 | `aal verify ota5t --corners tt,ss_hot,ff_cold --mc 40 --seed 11` | runs the ac bench at each corner and the offset bench 40 times at each corner on the kit's mismatch section, compares them with `build/ota5t/prediction.json` and fails (exit 1) unless gain is within 2 dB, unity-gain frequency within 20 % and offset sigma within 30 %; the report goes to `build/ota5t/verify/report.md`, and `--extracted FILE` runs it on an extracted netlist |
 | `aal layout ota5t` | draws `build/gds/ota5t.gds` from `build/ota5t/sizing.json` |
-| `make views` | sizes the stage from `specs/slope_preamp.toml` and draws its layout |
+| `aal size slope-comparator` | sizes the slope comparator from `specs/slope_comparator.toml` (the stage through the same path as `aal size ota5t --spec`, then the ramp's capacitor, reference current and resistor from the converter's numbers), prints the predicted slope, span and supply current at each corner of `signoff/slope_comparator.limits.toml`, and writes `build/slope_comparator/`: the netlist, the conversion, supply and power-down benches, the pin list and `sizing.json` |
+| `make views` | sizes the stage from `specs/slope_preamp.toml`, draws its layout and sizes the slope comparator |
 | `make rules` | the project's own guard-ring rule on the layout |
 | `make drc`, `make lvs`, `make pex` | the sign-off's DRC, LVS, and extraction with re-simulation of the specification |
 
