@@ -26,39 +26,39 @@ Each candidate's margin of a row is its distance from the limit as a fraction of
 
 ## The candidates
 
-The table below is the output of `aal size ota5t --spec specs/slope_preamp.toml --tables build/` on the tables of `make tables` in the tree of the commit that adds this document. Each cell is the worst-corner margin in percent.
+The table below is the output of `aal size ota5t --spec specs/slope_preamp.toml --tables build/` on the tables of `make tables` at commit f440f47. Each cell is the worst-corner margin in percent.
 
-| Pair L (um) | Fingers a side | Load L (um) | Load W (um) | gain | ugf | offset | phase margin | supply | start-up | least |
+| Pair L (um) | Fingers a side | Load L (um) | Load W per finger (um) | gain | ugf | offset | phase margin | supply | start-up | least |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 148 | 0.5 | 1.13 | -19.5 | 14.8 | -287.0 | 36.0 | 5.4 | 67.5 | -287.0 |
-| 0.5 | 148 | 1 | 2.24 | -15.8 | 15.3 | -114.6 | 35.3 | 5.4 | 67.5 | -114.6 |
-| 0.5 | 148 | 2 | 4.08 | -14.5 | 14.2 | -39.7 | 33.1 | 5.4 | 67.5 | -39.7 |
-| 0.5 | 148 | 4 | 8.6 | -11.9 | 8.9 | 5.4 | 25.6 | 5.4 | 67.5 | -11.9 |
-| 1 | 200 | 0.5 | 1.13 | -11.2 | 8.4 | -254.8 | 28.3 | 5.6 | 67.1 | -254.8 |
-| 1 | 200 | 1 | 2.24 | -5.0 | 9.1 | -84.0 | 27.4 | 5.6 | 67.1 | -84.0 |
-| 1 | 200 | 2 | 4.08 | -2.7 | 7.7 | -9.1 | 26.1 | 5.6 | 67.1 | -9.1 |
-| **1** | **200** | **4** | **8.6** | **2.6** | **1.7** | **37.1** | **20.6** | **5.6** | **67.1** | **1.7** |
-| 2 | 792 | 0.5 | 1.13 | -10.0 | -15.0 | -243.9 | 25.4 | 5.5 | 65.2 | -243.9 |
-| 2 | 792 | 1 | 2.24 | -3.4 | -13.1 | -78.2 | 24.4 | 5.5 | 65.2 | -78.2 |
-| 2 | 792 | 2 | 4.08 | -0.9 | -15.6 | -3.0 | 23.8 | 5.5 | 65.2 | -15.6 |
-| 2 | 792 | 4 | 8.6 | 4.8 | -21.9 | 44.1 | 21.7 | 5.5 | 65.2 | -21.9 |
+| 0.5 | 148 | 0.5 | 0.57 | -19.5 | 14.7 | -286.6 | 35.9 | 5.4 | 67.5 | -286.6 |
+| 0.5 | 148 | 1 | 1.12 | -15.8 | 15.2 | -114.6 | 35.2 | 5.4 | 67.5 | -114.6 |
+| 0.5 | 148 | 2 | 2.04 | -14.5 | 14.2 | -39.7 | 33.1 | 5.4 | 67.5 | -39.7 |
+| 0.5 | 148 | 4 | 4.3 | -11.9 | 8.8 | 5.4 | 25.6 | 5.4 | 67.5 | -11.9 |
+| 1 | 200 | 0.5 | 0.57 | -11.2 | 8.3 | -254.5 | 28.3 | 5.6 | 67.1 | -254.5 |
+| 1 | 200 | 1 | 1.12 | -5.0 | 9.0 | -84.0 | 27.3 | 5.6 | 67.1 | -84.0 |
+| 1 | 200 | 2 | 2.04 | -2.7 | 7.6 | -9.1 | 26.0 | 5.6 | 67.1 | -9.1 |
+| **1** | **200** | **4** | **4.3** | **2.6** | **1.7** | **37.1** | **20.6** | **5.6** | **67.1** | **1.7** |
+| 2 | 792 | 0.5 | 0.57 | -9.9 | -15.2 | -243.6 | 25.4 | 5.5 | 65.2 | -243.6 |
+| 2 | 792 | 1 | 1.12 | -3.4 | -13.6 | -78.2 | 24.3 | 5.5 | 65.2 | -78.2 |
+| 2 | 792 | 2 | 2.04 | -0.9 | -16.1 | -3.0 | 23.7 | 5.5 | 65.2 | -16.1 |
+| 2 | 792 | 4 | 4.3 | 4.8 | -22.2 | 44.1 | 21.6 | 5.5 | 65.2 | -22.2 |
 | 4 | 1928 | any | | | | | | | | not sized |
 
-Only pair L 1 um with load L 4 um meets every row, as the plan's table study expected, and it is the first cut within rounding (200 fingers a side instead of 204, load W 8.6 um instead of 8.4). Its smallest margin is the unity-gain frequency at ss_hot. A pair of L 4 um needs 1928 fingers a side, and its transcapacitance (21 pF) carries the input to `mir` so strongly that the model's gain from `inp` never falls through 1 below 10 GHz; those candidates are printed as not sized. The search takes about 10 s for 16 candidates (`tools/benchmark_sizing.py`).
+Only pair L 1 um with load L 4 um meets every row, as the plan's table study expected, and it is the first cut within rounding (200 fingers a side instead of 204, and a load of two 4.3 um fingers a side, interleaved in the layout, instead of one of 8.4 um). Its smallest margin is the unity-gain frequency at ss_hot. A pair of L 4 um needs 1928 fingers a side, and its transcapacitance (21 pF) carries the input to `mir` so strongly that the model's gain from `inp` never falls through 1 below 10 GHz; those candidates are printed as not sized. The search takes about 10 s for 16 candidates (`tools/benchmark_sizing.py`).
 
 ## Prediction against extraction
 
-The chosen stage was laid out by `aal layout ota5t` and signed by `signoff run signoff/ota5t.toml -v` in the same tree, on the netlist extracted from the layout. The prediction below includes the per-finger wiring and the junctions.
+The chosen stage was laid out by `aal layout ota5t` and signed by `signoff run signoff/ota5t.toml -v -j 4` on commit f440f47 (the same stage and wiring as the table above), on the netlist extracted from the layout. The prediction includes the per-finger wiring of `specs/ota5t_wiring.toml` and the junctions.
 
 | Figure | tt predicted | tt extracted | ss_hot predicted | ss_hot extracted | ff_cold predicted | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | 46.92 | 46.73 | 46.15 | 45.89 | 47.45 | 47.24 |
-| Unity-gain frequency (MHz) | 11.33 | 11.45 | 10.17 | 10.26 | 13.39 | 13.54 |
-| Phase margin (deg) | 73.3 | 73.9 | 72.9 | 73.5 | 72.4 | 73.2 |
+| DC gain (dB) | 46.92 | 46.85 | 46.15 | 46.07 | 47.45 | 47.32 |
+| Unity-gain frequency (MHz) | 11.33 | 11.39 | 10.17 | 10.21 | 13.38 | 13.47 |
+| Phase margin (deg) | 73.3 | 73.7 | 72.8 | 73.2 | 72.4 | 72.9 |
 | Supply current (uA) | 20.62 | 20.72 | 20.77 | 20.85 | 20.41 | 20.54 |
 | Start-up (us) | 0.60 | 0.72 | 0.52 | 0.69 | 0.66 | 0.78 |
 
-At tt the offset prediction is a mean of 0.79 mV and a sigma of 0.564 mV, against 0.84 mV and 0.511 mV from the 60 mismatch samples of the sign-off run (mean minus and plus 3 sigma of -0.692 and 2.374 mV). The unity-gain frequency at ss_hot is predicted 0.9 % low. Before the junctions were added the same prediction was 11.60 MHz at ss_hot, 13 % high, and before the transcapacitance was added the phase margin was 82 to 84 degrees. The start-up estimate ignores the mirror pole and the enable inverter and is 0.1 to 0.2 us short.
+At tt the offset prediction is a mean of 0.79 mV and a sigma of 0.564 mV, against 0.742 mV and 0.528 mV from the 60 mismatch samples of the sign-off run (mean minus and plus 3 sigma of -0.842 and 2.325 mV). The unity-gain frequency at ss_hot is predicted 0.4 % low. Without the junctions the prediction at ss_hot was 11.60 MHz, and without the transcapacitance the phase margin came out 82 to 84 degrees. The start-up estimate ignores the mirror pole and the enable inverter and is 0.1 to 0.2 us short.
 
 ## Second simulation
 
