@@ -32,7 +32,7 @@ Every finger is its own instance in the netlist and its own poly finger in the l
 
 ## Layout
 
-The pair stands in rows of one device each in the order A B B A, with dummy fingers at both ends of every row, so that the centroids of M1 and M2 coincide. Every drain strip is shared by two fingers and is picked up by one contact under a met2 bus for each row. The pair sits in its own n-well with an n-tap ring tied to `tail`. The tail mirror, the enable switches, MPU and the inverter's PMOS sit above it in a second n-well with an n-tap ring at `vdd`, and the load, MCL and the inverter's NMOS sit beside it in a p-tap ring at `vss`. The sign-off's LVS gives an area of 5493.5 um2 and the extraction 715.7 fF of wiring in all (run below). The wiring of `out` and `mir` that the sizer uses was measured on the first cut (38.4 and 44.4 fF over 204 fingers, `signoff extract signoff/ota5t.toml` on commit f17c526).
+The pair stands in rows of one device each in the order A B B A, with dummy fingers at both ends of every row, so that the centroids of M1 and M2 coincide. Every drain strip is shared by two fingers and is picked up by one contact under a met2 bus for each row. The pair sits in its own n-well with an n-tap ring tied to `tail`. The tail mirror, the enable switches, MPU and the inverter's PMOS sit above it in a second n-well with an n-tap ring at `vdd`, and the load, MCL and the inverter's NMOS sit beside it in a p-tap ring at `vss`. The load stands in one row in the order A B B A, two fingers of M3 (A) and two of M4 (B), with a dummy finger at each end whose gate, source and drain are on `vss`, so that LVS drops it as a shorted device. Because M3 and M4 can share only a `vss` strip, the diffusion is broken on both sides of the M4 fingers. Each dummy then stands between `vss` sources, the two M4 fingers share one `out` drain, and each M3 finger has a `mir` drain of its own at the inner end of an outer island. The drains of M3 are strapped in li to the gates' poly bar, and `mir` leaves the bar at its first gate for the trunk, so that the met2 bus of `mir` ends at the first M3 finger and only that of `out` runs the length of the load. The run `signoff run signoff/ota5t.toml --only drc,lvs,pex,spec -v -j 2` passed DRC and LVS (450 devices and 7 ports) and gives an area of 6574.6 um2 and 720.8 fF of wiring in all, against 5493.5 um2 and 715.7 fF with the single-finger load (run below). The same run gives a unity-gain frequency of 10.21 MHz and a gain of 46.07 dB at ss_hot, against 10.26 MHz and 45.89 dB in the table below, which was taken with the single-finger load. The wiring of `out` and `mir` that the sizer uses, 39.43 and 46.50 fF over 200 fingers a side, was measured on this layout by `make wiring`.
 
 ## Sign-off
 

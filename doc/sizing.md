@@ -44,7 +44,7 @@ The table below is the output of `aal size ota5t --spec specs/slope_preamp.toml 
 | 2 | 792 | 4 | 4.3 | 4.8 | -22.2 | 44.1 | 21.6 | 5.5 | 65.2 | -22.2 |
 | 4 | 1928 | any | | | | | | | | not sized |
 
-Only pair L 1 um with load L 4 um meets every row, as the plan's table study expected, and it is the first cut within rounding (200 fingers a side instead of 204, and a load of two 4.3 um fingers a side, interleaved in the layout, instead of one of 8.4 um). Its smallest margin is the unity-gain frequency at ss_hot. A pair of L 4 um needs 1928 fingers a side, and its transcapacitance (21 pF) carries the input to `mir` so strongly that the model's gain from `inp` never falls through 1 below 10 GHz; those candidates are printed as not sized. The search takes about 10 s for 16 candidates (`tools/benchmark_sizing.py`).
+Only pair L 1 um with load L 4 um meets every row, as the plan's table study expected, and it is the first cut within rounding (200 fingers a side instead of 204, and a load of two 4.3 um fingers a side, interleaved in the layout, instead of one of 8.4 um). Its smallest margin is the unity-gain frequency at ss_hot. A pair of L 4 um needs 1928 fingers a side, and its transcapacitance (21 pF) carries the input to `mir` so strongly that the model's gain from `inp` never falls through 1 below 10 GHz; those candidates are printed as not sized. The whole command takes 7.2 to 8.8 s of wall time for 16 candidates at three corners (`tools/benchmark_sizing.py --runs 3` on this machine, 8 cores shared with other runs).
 
 ## Prediction against extraction
 
