@@ -412,17 +412,6 @@ def case_figures(rows, runs, corner, conditions=(), suffix=""):
             for row in rows if row.bench != "offset"}
 
 
-def run_offset(corner, at=()):
-    label = "offset_" + corner + "".join(f"_{name}{values[0]:g}" for name, values in at)
-    command, runs, rows = signoff_sim(["offset"], [corner], label, at=at, samples=SAMPLES)
-    conditions = tuple((name, values[0]) for name, values in at)
-    summary = figure(runs, "offset", corner, conditions, "vos_mv", mismatch=True)
-    if not isinstance(summary, tuple):
-        raise CrossingError(f"{command}: the offset bench printed one value, and {SAMPLES} samples were asked for")
-    bounds = spread(rows, "offset")
-    return command, bounds, summary[2]
-
-
 def edge_gain(corner, common_mode):
     """Open-loop DC gain in dB at one swept step from three operating points, in ngspice directly.
 
