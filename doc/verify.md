@@ -16,7 +16,7 @@ The command exits 1 when any figure at any corner lies outside its tolerance and
 
 ## The sized stage
 
-The reports below come from the stage of `doc/sizing.md` (pair 200 fingers of 5/1 um a side, load 8.6/4 um). The first is `aal verify ota5t --corners tt,ss_hot,ff_cold --mc 40 --seed 11` on the schematic, the second the same command with `--extracted build/extracted/ota5t.spice` after `signoff extract signoff/ota5t.toml`. Both passed.
+The reports below come from the sized stage of commit d8ec83c (pair 200 fingers of 5/1 um a side, load one finger of 8.6/4 um a side, before the load was interleaved). The first is `aal verify ota5t --corners tt,ss_hot,ff_cold --mc 40 --seed 11` on the schematic, the second the same command with `--extracted build/extracted/ota5t.spice` after `signoff extract signoff/ota5t.toml`. Both passed.
 
 | Figure | Corner | Predicted | Schematic | Error | Extracted | Error |
 |---|---|---|---|---|---|---|
