@@ -32,6 +32,8 @@ The reports below come from the sized stage of commit d8ec83c (pair 200 fingers 
 
 The prediction carries the wiring of the layout per pair finger, so the unity-gain frequency agrees best with the extracted netlist; the schematic has no wiring and comes out 2 to 3 % faster. The offset sigmas of schematic and extracted netlist differ by up to 12 %, about one standard error, because the two netlists list their devices in another order and so take other draws from the same seeds. At tt the schematic's operating point gives `tail` 1.4109 V and `mir` 0.7275 V against a prediction of 1.4104 and 0.7305 V, and the gm of every device within 3 %.
 
+On the stage of commit f440f47, with the load interleaved in two fingers of 4.3/4 um a side, the same command on the schematic also passed: gain within 0.13 dB, unity-gain frequency 2.5 to 2.8 % low, and offset sigma within 6.5 % at the three corners.
+
 ## Second simulation
 
 The ac figures of verify's own run at tt equal those of `signoff sim signoff/ota5t.toml ac --schematic --corner tt` on the same netlist: 46.729 dB and 11.679 MHz from both, which agree within 0.01 %. The offset sigma at tt, 0.567 mV from 40 samples, is compared with `signoff sim signoff/ota5t.toml offset --schematic --corner tt`, 60 samples with the sign-off's own seeds, which gave 0.525 mV (mean minus and plus 3 sigma of -0.449 and 2.029 mV). The two differ by 8 %, against a joint standard error of 14 % (11 % for 40 samples and 9 % for 60).
