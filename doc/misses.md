@@ -19,6 +19,8 @@ Each design of the stage runs both faults again. The design is never weakened to
 | Attempt | Design | `pair_quarter_width`, ugf after extraction | `enable_min_width`, start-up after extraction | Run |
 |---|---|---|---|---|
 | 1 | first cut, 204 pair fingers a side, load 8.4/4 um | 10.81 MHz at ss_hot to 15.11 MHz with 51 fingers, against 10.22 MHz with 204 | 1.30 to 1.51 us against 2 us; on the schematic the ugf row falls to 4.39 to 5.23 MHz | `signoff run signoff/ota5t.toml -v` on commit f17c526 |
-| 2 | sized from the tables, 200 pair fingers a side, load 8.6/4 um; the faults patch the sizer's output step | 10.79 MHz at ss_hot to 15.09 MHz with 50 fingers, against 10.26 MHz with 200 | 1.28 to 1.48 us against 2 us | `signoff run signoff/ota5t.toml -v` on the sized stage, the run of `doc/sizing.md` |
+| 2 | sized from the tables, 200 pair fingers a side, load 8.6/4 um; the faults patch the sizer's output step | 10.79 MHz at ss_hot to 15.09 MHz with 50 fingers, against 10.26 MHz with 200 | 1.28 to 1.48 us against 2 us | `signoff run signoff/ota5t.toml -v` on the sized stage, commit d8ec83c |
+| 2, after the load was interleaved | the same sizes with the load drawn as two fingers of 4.3/4 um a side | 10.77 MHz at ss_hot to 15.05 MHz with 50 fingers, against 10.21 MHz with 200 | 1.28 to 1.48 us against 2 us | `signoff run signoff/ota5t.toml -v -j 4` on commit f440f47 (the run of the datasheet) |
+| 3 | the enable study: the present scheme and three others (gate switch with a live reference, a live reference behind the source switches, a held bias), on the schematic | 10.86 to 15.19 MHz in every scheme, within 0.01 MHz of each other | 0.95 to 1.36 us in the schemes with a source switch, where the ugf row fails instead (4.38 to 5.22 MHz); unchanged in the gate-switch scheme, whose switch is already of the least width | `.venv/bin/python tools/enable_study.py` (`doc/enable_study.md`) |
 
-The table study of the plan shows no characterised pair length at which a quarter of the width leaves the plateau while the full width meets gain, and the sizer's candidate table agrees: only pair L 1 um with load L 4 um meets every row. Start-up is the charging of `ibias` on the 1 uA reference (the sizer's estimate is 0.5 to 0.7 us for the full switch), and the switch enters it only through the tail current, which falls to about 8 uA with the narrow MEN. The third attempt is the enable study of the next step, which compares another enable scheme.
+The table study of the plan shows no characterised pair length at which a quarter of the width leaves the plateau while the full width meets gain, and the sizer's candidate table agrees: only pair L 1 um with load L 4 um meets every row. Start-up is the charging of `ibias` on the 1 uA reference (the sizer's estimate is 0.5 to 0.7 us for the full switch), and the switch enters it only through the tail current, which falls to about 8 uA with the narrow MEN. The enable study, the third attempt, found no scheme in which start-up depends on the switch's width strongly enough to pass 2 us, and no scheme in which the quarter-width pair leaves the ugf row's margin; it keeps the present scheme, because every other one either draws 1 uA while disabled or leaves the bias node floating. Both rows therefore stand as unmet with their best figures after analysis and three recorded attempts.

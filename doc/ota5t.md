@@ -72,6 +72,10 @@ The crossing study (`doc/crossings.md`, `.venv/bin/python tools/crossings.py --c
 
 Every binding row holds at tt, ss_hot and ff_cold for an input common mode from 0.50 to 0.70 V, with the output at the same voltage. Below 0.50 V the gain row fails first, at ss_hot (44.40 dB at 0.45 V); the converter holds `inn` at 0.55 V, inside the range.
 
+## Enable
+
+The enable study (`doc/enable_study.md`, `.venv/bin/python tools/enable_study.py` on the schematic) compared the present scheme with a switch in the gate of M5 and a live reference, a live reference behind the source switches, and a bias node held on the gate capacitance. The present scheme is kept: start-up meets its row at every corner with a margin of 2.7 times or more, and the only scheme that shortens the first start-up draws 1 uA while disabled, against 0.039 nA.
+
 ## Planted faults
 
 | Fault | Must fail | Result of the same run |
