@@ -34,7 +34,7 @@ Each row is a failing case found in the plan or in the design, its severity, the
    * - A minimum-width enable switch cuts the tail to about 8 uA but cannot fail start-up.
      - minor
      - Planted as specified. The design is not weakened to catch it.
-     - The ``enable_min_width`` fault of the sign-off run: 1.30 to 1.51 us after extraction, uncaught and listed as pending.
+     - The ``enable_min_width`` fault of every sign-off run (1.28 to 1.48 us after extraction on the sized stage), and the enable study's third attempt on four enable schemes (``doc/enable_study.md``): uncaught and listed as pending.
    * - gm/ID has a second root on the leakage side, where the width would be absurd.
      - minor
      - The table lookup inverts only above the gm/ID peak and fails above it, naming the peak.
@@ -46,7 +46,7 @@ Each row is a failing case found in the plan or in the design, its severity, the
    * - The stage holds its figures only near 0.55 V of input common mode (fs 125 C at 0.50 V gives 44.90 dB in the plan's probe).
      - minor
      - Every bench holds the input at 0.55 V; the datasheet states the range from the crossing study.
-     - The crossing study (not run yet, listed in ``signoff/pending``).
+     - The crossing study (``doc/crossings.md``, ``tools/crossings.py --copy-stage`` on the interleaved load): every binding row holds from 0.50 to 0.70 V at tt, ss_hot and ff_cold; at 0.45 V ss_hot gives 44.40 dB, listed in ``doc/misses.md``; every process, temperature and 1.71 V crossing meets every row.
    * - The thermal noise from 4kT gamma/gm is half of what ``.noise`` gives, because the load's channel noise dominates.
      - minor (stretch row)
      - Noise is stated from ``.noise`` alone.
