@@ -52,7 +52,7 @@ A missing trip, a trip at or before the end of reset, times that do not rise wit
 
 ## Results on the schematic
 
-`signoff run signoff/slope_comparator.toml -v` in the tree of the commit that adds this document ran the three benches on the schematic at the seven locked corners. Without a layout every row stands open in `signoff/pending` with the schematic figure.
+`signoff run signoff/slope_comparator.toml -v` on the tree of commit f440f47 ran the three benches on the schematic at the seven locked corners. Without a layout every row stands open in `signoff/pending` with the schematic figure. The run's bench stopped each transient at 40 us; the committed bench stops at 32 us, after the slowest trip at 26.6 us, and the clean-clone CI run of commit 3333d52 printed the same figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|
