@@ -67,6 +67,10 @@ A missing trip, a trip at or before the end of reset, times that do not rise wit
 
 The gain-error stretch row stays unmet: an untrimmed span that keeps 200 counts at the fastest corner is 34 % long at tt. The predicted spans of `aal size slope-comparator` (330.0, 328.9, 330.6, 247.4, 426.4, 248.7 and 424.0 counts in the order above) lie 1.3 to 2.2 % under the simulated ones, because the prediction leaves out the buffer's input capacitance and the resistor's own capacitance.
 
+## Run time
+
+The conversion bench runs four transients of the whole block in one ngspice process at each of the seven corners. A clean-clone CI run of commit a58f20d pinned to two cores (`taskset -c 6,7`, `CI=true bash .ci/run`, empty HOME) took 24 min in all: pytest 7.4 min, the slope comparator's sign-off 9.5 min (its spec check 569 s), and the stage's sign-off with its five faults about 4.5 min (spec 71 s, faults 171 s). The same CI on eight cores took 11.4 min (commit 3333d52).
+
 ## Designs tried
 
 | Design | Figures | Run |

@@ -53,4 +53,4 @@ The planted fault `nfet_load_pfet_table` (`tests/faults/nfet_load_pfet_table.pat
 | the fault's comparison, `--corners tt --mc 20` (22 runs) | 8 | 13.0 s | 93.9 s |
 | the same | 2 | 49.4 s | 97.5 s |
 
-The user's command meets the goal of 2 minutes on 8 cores. Each sample is one ngspice process that loads the kit's mismatch section, about 4.5 s of CPU. The fault costs sign-off its comparison twice (once clean and once with the patch) and the sizer twice, about 2 minutes on 2 cores, and the tests of `tests/test_verify.py` run 83 samples of a stage with an 8-finger pair.
+The user's command meets the goal of 2 minutes on 8 cores. The whole CI, sign-off with this fault included, took 24 min on two cores (`doc/slope_comparator.md`, section Run time). Each sample is one ngspice process that loads the kit's mismatch section, about 4.5 s of CPU. The fault costs sign-off its comparison twice (once clean and once with the patch) and the sizer twice, about 2 minutes on 2 cores, and the tests of `tests/test_verify.py` run 83 samples of a stage with an 8-finger pair.
