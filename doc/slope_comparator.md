@@ -69,7 +69,7 @@ The gain-error stretch row stays unmet: an untrimmed span that keeps 200 counts 
 
 ## Run time
 
-The conversion bench runs four transients of the whole block in one ngspice process at each of the seven corners. A clean-clone CI run of commit a58f20d pinned to two cores (`taskset -c 6,7`, `CI=true bash .ci/run`, empty HOME) took 24 min in all: pytest 7.4 min, the slope comparator's sign-off 9.5 min (its spec check 569 s), and the stage's sign-off with its five faults about 4.5 min (spec 71 s, faults 171 s). The same CI on eight cores took 11.4 min (commit 3333d52).
+The conversion bench runs four transients of the whole block in one ngspice process at each of the seven corners. A clean-clone CI run of commit a58f20d pinned to two cores (`taskset -c 6,7`, `CI=true bash .ci/run`, empty HOME) took 24 min in all: pytest 7.4 min (443.8 s), the spec check of the slope comparator's sign-off 569 s, and the spec and fault checks of the stage's sign-off 71 s and 171 s; the rest is the characterisation, the views and the other checks. The same CI on eight cores took 11.4 min (commit 3333d52).
 
 ## Designs tried
 
