@@ -29,6 +29,7 @@ The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayo
 | `aal size slope-comparator` | sizes the slope comparator from `specs/slope_comparator.toml` (the stage through the same path as `aal size ota5t --spec`, then the ramp's capacitor, reference current and resistor from the converter's numbers), prints the predicted slope, span and supply current at each corner of `signoff/slope_comparator.limits.toml`, and writes `build/slope_comparator/`: the netlist, the conversion, supply and power-down benches, the pin list and `sizing.json` |
 | `make views` | sizes the stage from `specs/slope_preamp.toml`, draws its layout and sizes the slope comparator |
 | `make rules` | the project's own guard-ring rule on the layout |
+| `make wiring` | extracts the stage's layout and rewrites `specs/ota5t_wiring.toml`, the wiring per pair finger that the sizer reads (CI never runs it) |
 | `make drc`, `make lvs`, `make pex` | the sign-off's DRC, LVS, and extraction with re-simulation of the specification |
 
 The sizer rounds the pair to whole 5 um fingers, a multiple of four a side, and every other width it chooses to the 10 nm grid. `aal layout` draws any device on the kit's 5 nm grid except the pair, whose width and length must be whole multiples of 10 nm so that its rows centre on the grid; a sizes file with a pair off that grid is refused by `aal size`.
@@ -38,8 +39,9 @@ The sizer rounds the pair to whole 5 um fingers, a multiple of four a side, and 
 | Path | Contents |
 |---|---|
 | `src/aal/` | the package, with its jinja2 templates and the layout generator |
-| `specs/` | sizes and sizing specifications |
+| `specs/` | sizes and sizing specifications, and the wiring figures that `make wiring` writes |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `rules/` | the project's own layout rule |
 | `tests/` | pytest; `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted faults |
-| `doc/` | datasheet, studies and the design review |
+| `tools/` | studies and benchmarks run outside CI (crossings, enable schemes, wiring, datasheet figures, run times), each stating the runs it makes |
+| `doc/` | datasheets (`ota5t.md`, `slope_comparator.md`), studies, the design review and the listed misses |
