@@ -111,6 +111,7 @@ def test_forty_samples_with_one_seed_give_the_same_report_twice(small_stage, cap
     assert (small_stage / "verify" / "report.md").read_text() == first
     assert first_status == second_status
     assert "seed 11" in first and "| tt | 0.000 |" in first and "11 to 50 |" in first
+    assert "Worst against its tolerance: " in first
     printed = capsys.readouterr().out
     assert printed.count("verify: FAIL") + printed.count("verify: PASS") == 2
 

@@ -62,7 +62,7 @@ class TargetError(SizingError):
 
 # specification
 
-def _check(path, where, value, wanted):
+def check_table(path, where, value, wanted):
     if isinstance(wanted, dict):
         if not isinstance(value, dict):
             raise SpecError(f"{path}: {where or 'the file'}: must be a table")
@@ -71,7 +71,7 @@ def _check(path, where, value, wanted):
             raise SpecError(f"{path}: {prefix}{unknown[0]}: unknown key (known: {', '.join(wanted)})")
         if missing := [key for key in wanted if key not in value]:
             raise SpecError(f"{path}: {prefix}{missing[0]}: missing")
-        return {key: _check(path, f"{prefix}{key}", value[key], kind) for key, kind in wanted.items()}
+        return {key: check_table(path, f"{prefix}{key}", value[key], kind) for key, kind in wanted.items()}
     if wanted is str:
         if not isinstance(value, str) or not value.strip():
             raise SpecError(f"{path}: {where}: must be a non-empty string, not {value!r}")
@@ -83,7 +83,7 @@ def _check(path, where, value, wanted):
     if wanted is LENGTHS:
         if not isinstance(value, list) or not value:
             raise SpecError(f"{path}: {where}: must be a list of lengths in um, not {value!r}")
-        found = [_check(path, f"{where}[{index}]", item, float) for index, item in enumerate(value)]
+        found = [check_table(path, f"{where}[{index}]", item, float) for index, item in enumerate(value)]
         if len(set(found)) != len(found):
             raise SpecError(f"{path}: {where}: a length is given twice")
         return found
@@ -95,7 +95,7 @@ def _check(path, where, value, wanted):
 def read_spec(path):
     """The design choices of a sizing specification, checked whole, with the limits file that it names."""
     path = Path(path)
-    spec = _check(path, "", ota5t.read_toml(path, SpecError), SCHEMA)
+    spec = check_table(path, "", ota5t.read_toml(path, SpecError), SCHEMA)
 
     units = spec["stage"]["itail_ua"] / spec["stage"]["iref_ua"]
     if abs(units - round(units)) > 1e-9:
@@ -123,7 +123,7 @@ def read_spec(path):
     wiring_path = path.parent / spec["wiring"]
     if not wiring_path.is_file():
         raise SpecError(f"{path}: wiring: no such file {wiring_path}")
-    spec["wiring"] = _check(wiring_path, "", ota5t.read_toml(wiring_path, SpecError), WIRING)["wiring"]
+    spec["wiring"] = check_table(wiring_path, "", ota5t.read_toml(wiring_path, SpecError), WIRING)["wiring"]
     limits_path = (path.parent / spec["limits"]).resolve()
     spec["limits_path"] = limits_path
     spec["limits_name"] = spec["limits"]
@@ -476,7 +476,7 @@ def predict(spec, kit, sizes, corner, wiring_ff):
         ugf = crossing(forward)
         loop = loop_gain(point, wiring, cload)
         crossover = crossing(loop)
-        margin = 180 + phase_at(loop, crossover)
+        phase_margin = 180 + phase_at(loop, crossover)
     except ValueError as error:
         raise SizingError(f"small-signal model at {corner['name']}: {error}") from None
     d = point["devices"]
@@ -485,7 +485,7 @@ def predict(spec, kit, sizes, corner, wiring_ff):
     figures = {
         "gain_db": 20 * math.log10(abs(forward(10.0))),
         "ugf_mhz": ugf / 1e6,
-        "pm_deg": margin,
+        "pm_deg": phase_margin,
         "crossover_mhz": crossover / 1e6,
         "offset_mv": abs(systematic) + 3 * sigma,
         "offset_mean_mv": systematic,
@@ -610,11 +610,10 @@ def size_candidate(spec, kit, candidate):
         candidate.points[corner["name"]] = point
         for row in rows:
             value = figures[FIGURES[row["figure"]]]
-            if True:
-                here = margin(row, value)
-                candidate.margins[row["name"]] = min(candidate.margins.get(row["name"], math.inf), here)
-                if here < 0:
-                    candidate.misses.append((row["name"], corner["name"], value))
+            here = margin(row, value)
+            candidate.margins[row["name"]] = min(candidate.margins.get(row["name"], math.inf), here)
+            if here < 0:
+                candidate.misses.append((row["name"], corner["name"], value))
     return candidate
 
 

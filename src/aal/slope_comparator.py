@@ -49,7 +49,7 @@ SCHEMA = {
 
 def read_spec(path):
     path = Path(path)
-    spec = sizing._check(path, "", ota5t.read_toml(path, SlopeError), SCHEMA)
+    spec = sizing.check_table(path, "", ota5t.read_toml(path, SlopeError), SCHEMA)
     if spec["ramp"]["resistor_w"] != 0.35:
         raise SlopeError(f"{path}: ramp.resistor_w: the kit's res_xhigh_po subcircuit used here is 0.35 um wide, not {spec['ramp']['resistor_w']:g}")
     spec["limits_path"] = (path.parent / spec["limits"]).resolve()
@@ -141,7 +141,7 @@ def size_ramp(spec, kit, folder):
     return design, corners
 
 
-def supply(spec, stage_prediction, design, corner_name):
+def supply(spec, stage_prediction, design, corner_name, iref_ua):
     """Enabled supply with the ramp in reset: the stage, the buffer's and regulator's tails, the reference and the ramp."""
     corner = next(c for c in spec["corners"] if c["name"] == corner_name)
     stage = next((c for c in stage_prediction["corners"].values()
@@ -149,7 +149,7 @@ def supply(spec, stage_prediction, design, corner_name):
     if stage is None:
         return None
     units = sum(amplifier["tail_units"] for amplifier in AMPLIFIERS.values())
-    return stage["figures"]["supply.idd_ua"] + units * 1.0 + (design["reference_a"] + design["ramp_a"]) * 1e6
+    return stage["figures"]["supply.idd_ua"] + units * iref_ua + (design["reference_a"] + design["ramp_a"]) * 1e6
 
 
 # views
@@ -232,7 +232,7 @@ def size(spec_path, tables_folder, out):
     except (ngspice.NgspiceError, tables.TableError) as error:
         raise sizing.SizingError(str(error)) from None
     for name in corners:
-        corners[name]["supply_ua"] = supply(spec, stage_prediction, design, name)
+        corners[name]["supply_ua"] = supply(spec, stage_prediction, design, name, stage_spec["stage"]["iref_ua"])
     print(report(spec, stage_spec, chosen, design, corners))
     record = {"generator": "aal size slope-comparator", "spec": spec["source"], "cell": CELL, "ports": list(PORTS),
               "stage": ota5t.sizing_record(stage_sizes), "ramp": design, "corners": corners}

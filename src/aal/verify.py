@@ -222,6 +222,9 @@ def report(prediction, simulated, rows, netlist, samples, base):
             extra = f" (+/- {100 * simulated[corner]['sigma_se']:.0f} % one standard error)"
         lines.append(f"| {figure} | {corner} | {predicted:.4g} | {value:.4g} | {error_text(figure, error)}{extra} | "
                      f"{tolerance_text(figure, tolerance)} | {'yes' if within else 'no'} |")
+    figure, corner, _, _, error, tolerance, _ = worst(rows)
+    lines += ["", f"Worst against its tolerance: {figure} at {corner}, error {error_text(figure, error)} "
+                  f"against {tolerance_text(figure, tolerance)}."]
     lines += ["", "Offset mean, predicted systematic against simulated mean of the samples (information):", "",
               "| Corner | Predicted (mV) | Simulated (mV) | Seeds |", "|---|---|---|---|"]
     for corner, values in simulated.items():
