@@ -12,7 +12,7 @@ At each named corner the project's ac bench (`build/ota5t/benches/ac.sp`) runs o
 | Unity-gain frequency | predicted over simulated, less 1 | 20 % |
 | Offset sigma | predicted over the sample sigma, less 1 | 30 % |
 
-The command exits 1 when any figure at any corner lies outside its tolerance and prints one line per miss, for example `verify: miss: gain at tt: predicted 48.37, simulated 42.46, error +5.91 dB beyond 2 dB`. A missing or garbled prediction, a failed ngspice run, a figure that a run does not print, a corner that the limits file does not define, or fewer finished samples than asked is an error (exit 2), never a pass. `--mc` takes at least 3 samples, the least that gives a sigma. Forty samples estimate a sigma to about 11 % (one standard error, 1/sqrt(2 (N - 1))), and the report prints that beside the error. The report also gives the predicted systematic offset beside the mean of the samples, and on the schematic the solved operating point (`tail`, `mir`, `out` and the gm of M1 to M5) beside an operating point of the same netlist, as information for the designer. `--extracted FILE` runs the same comparison on the netlist of `signoff extract signoff/ota5t.toml`, whose devices are renumbered, so its report has no operating point.
+The command exits 1 when any figure at any corner lies outside its tolerance and prints one line per miss, for example `verify: miss: gain at tt: predicted 48.37, simulated 42.46, error +5.91 dB beyond 2 dB`. A missing or garbled prediction, a failed ngspice run, a figure that a run does not print, a corner that the limits file does not define, or fewer finished samples than asked is an error (exit 2), never a pass. `--mc` takes at least 3 samples, the least that gives a sigma. Forty samples estimate a sigma to about 11 % (one standard error, 1/sqrt(2 (N - 1))), and the report prints that beside the error. Under the table it names the figure and corner that lie furthest against their tolerance. The report also gives the predicted systematic offset beside the mean of the samples, and on the schematic the solved operating point (`tail`, `mir`, `out` and the gm of M1 to M5) beside an operating point of the same netlist, as information for the designer. `--extracted FILE` runs the same comparison on the netlist of `signoff extract signoff/ota5t.toml`, whose devices are renumbered, so its report has no operating point.
 
 ## The sized stage
 
