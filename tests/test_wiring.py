@@ -76,7 +76,7 @@ def test_the_written_file_is_read_by_the_sizer(wiring, tmp_path, monkeypatch):
     monkeypatch.setattr(wiring, "commit", lambda: "abc1234")
     out = tmp_path / "ota5t_wiring.toml"
     assert wiring.main(["--netlist", str(CASE), "--sizing", str(sizing(tmp_path)), "--out", str(out)]) == 0
-    table = sizer._check(out, "", tomllib.loads(out.read_text()), sizer.WIRING)["wiring"]
+    table = sizer.check_table(out, "", tomllib.loads(out.read_text()), sizer.WIRING)["wiring"]
     assert table["out_ff_per_finger"] == pytest.approx(5.5)
 
 
