@@ -16,13 +16,18 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+URPM = (79, 20)
+POLYRES = (66, 13)
 
-METALS = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3}
-LEVELS = ["li", "met1", "met2", "met3"]
+METALS = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4}
+LEVELS = ["li", "met1", "met2", "met3", "met4"]
 
 # label text and pin shapes, on each metal's own purposes
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 GRID = 5
 
@@ -72,6 +77,11 @@ VIA2_SPACE = 200
 MET2_VIA2_ENCLOSURE = 40
 MET2_VIA2_ENCLOSURE_ONE = 85
 MET3_VIA2_ENCLOSURE = 65
+VIA3_CUT = 200
+VIA3_SPACE = 200
+MET3_VIA3_ENCLOSURE = 60
+MET3_VIA3_ENCLOSURE_ONE = 90
+MET4_VIA3_ENCLOSURE = 65
 
 # metals
 MET1_MIN = 140
@@ -80,3 +90,35 @@ MET2_MIN = 140
 MET2_SPACE = 140
 MET3_MIN = 300
 MET3_SPACE = 300
+MET4_MIN = 300
+MET4_SPACE = 300
+
+# res_xhigh_po_0p35: a urpm poly body under poly_rs, with a licon slot in each head
+RES_WIDTH = 350
+# magic reads the body 160 nm shorter than its poly_rs and wants 350 nm of it (P+ poly.1a), so a body
+# of the kit generator's lmin of 0.5 um fails
+RES_MIN_LENGTH = 510
+RES_SPACE = 210
+RES_CUT_WIDTH = 190
+RES_CUT_LENGTH = 2000
+RES_HEAD = 2080
+RES_CONTACT_REACH = 2160
+RES_TO_POLY = 480
+RES_TO_DIFF = 480
+RES_TO_NDIFF = 525
+URPM_ENCLOSURE = 200
+URPM_MIN = 1270
+URPM_SPACE = 840
+URPM_TO_NSDM = 200
+RES_PSDM_ENCLOSURE = 110
+RES_NPC_ENCLOSURE = 95
+
+# cap_mim_m3_1
+CAPM_MIN = 1000
+CAPM_SPACE = 840
+MET3_CAPM_ENCLOSURE = 140
+CAPM_VIA3_ENCLOSURE = 140
+CAPM_TO_VIA3 = 140
+# magic's capm.11 to unrelated met3; the KLayout deck asks only 500
+CAPM_TO_MET3 = 1340
+CAPM_PLATE_SPACE = 1200

@@ -1,5 +1,6 @@
 """Device primitives drawn with gdstk on SKY130 layers, in integer nanometres."""
 
+import math
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -92,6 +93,7 @@ PAD = {
     "met2": (130, 160),
     "met2_via2": (140, 185),
     "met3": (250, 250),
+    "met4": (250, 250),
 }
 
 
@@ -103,8 +105,8 @@ def _pad(canvas, layer, x, y, half, along):
 
 
 def stack(canvas, x, y, bottom, top, along="y"):
-    """Cuts and landing pads centred on (x, y), from bottom ('diff', 'tap', 'poly', 'li', 'met1', 'met2') up to top."""
-    order = ["base", "li", "met1", "met2", "met3"]
+    """Cuts and landing pads centred on (x, y), from bottom ('diff', 'tap', 'poly', 'li', 'met1', 'met2', 'met3') up to top."""
+    order = ["base", "li", "met1", "met2", "met3", "met4"]
     start = 0 if bottom in ("diff", "tap", "poly") else order.index(bottom)
     stop = order.index(top)
     if stop <= start and start:
@@ -123,8 +125,12 @@ def stack(canvas, x, y, bottom, top, along="y"):
         _pad(canvas, L.MET2, x, y, PAD["met2_via2" if stop >= 4 else "met2"], along)
     if start <= 3 and stop >= 4:
         canvas.centred(L.VIA2, x, y, L.VIA2_CUT // 2, L.VIA2_CUT // 2)
-    if stop >= 4:
+    if start <= 4 <= stop:
         _pad(canvas, L.MET3, x, y, PAD["met3"], along)
+    if start <= 4 and stop >= 5:
+        canvas.centred(L.VIA3, x, y, L.VIA3_CUT // 2, L.VIA3_CUT // 2)
+    if stop >= 5:
+        _pad(canvas, L.MET4, x, y, PAD["met4"], along)
 
 
 # finger arrays
@@ -363,3 +369,124 @@ def vbar(canvas, metal, x, y0, y1, width):
     """A vertical bar of metal from y0 to y1, centred on x."""
     y0, y1 = sorted((y0, y1))
     return canvas.rect(L.METALS[metal], x - width // 2, y0, x + width // 2, y1)
+
+
+# passives
+
+RES_PITCH = L.RES_WIDTH + L.RES_SPACE
+
+
+def _whole(value, name):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be a whole number of nanometres, not {value!r}")
+    return value
+
+
+def xhigh_po_segment_um(total_um, segments):
+    """The body length in um of each of segments equal bodies of res_xhigh_po_0p35 that add up to total_um."""
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise ValueError(f"segments must be a positive whole number, not {segments!r}")
+    if isinstance(total_um, bool) or not isinstance(total_um, (int, float)) or not math.isfinite(total_um) or total_um <= 0:
+        raise ValueError(f"the resistor length must be a positive number of um, not {total_um!r}")
+    total = round(total_um * 1000)
+    if abs(total - total_um * 1000) > 1e-6 or total % (segments * L.GRID):
+        raise ValueError(f"{total_um} um in {segments} segments puts the bodies off the {L.GRID} nm grid; "
+                         f"the total must be a multiple of {segments * L.GRID / 1000:g} um")
+    length = total // segments
+    if length < L.RES_MIN_LENGTH:
+        raise ValueError(f"{total_um} um in {segments} segments gives bodies of {length / 1000:g} um, "
+                         f"under the kit's minimum of {L.RES_MIN_LENGTH / 1000:g} um")
+    return length / 1000
+
+
+def res_xhigh_po(canvas, x, y, segments, length, pitch=None):
+    """segments straight bodies of res_xhigh_po_0p35 in series, side by side in +x, joined on met1 at alternate heads.
+
+    Each body is length nm of poly_rs between two heads. A head is 2.08 um of poly holding one 0.19 x 2 um licon
+    that starts at the body's end, under li and met1 pads with a row of mcons."""
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise ValueError(f"segments must be a positive whole number, not {segments!r}")
+    _whole(length, "length")
+    if length < L.RES_MIN_LENGTH or length % L.GRID:
+        raise ValueError(f"a body of {length} nm is under the kit's minimum of {L.RES_MIN_LENGTH} nm or off the grid")
+    pitch = RES_PITCH if pitch is None else _whole(pitch, "pitch")
+    if pitch < RES_PITCH or pitch % L.GRID:
+        raise ValueError(f"a pitch of {pitch} nm is under the least legal {RES_PITCH} nm or off the grid")
+
+    width, head = L.RES_WIDTH, L.RES_HEAD
+    top = y + length
+    bodies, pads = [], []
+    for index in range(segments):
+        x0 = x + index * pitch
+        x1 = x0 + width
+        canvas.rect(L.POLY, x0, y - head, x1, top + head)
+        bodies.append(canvas.rect(L.POLYRES, x0, y, x1, top))
+        inset = (width - L.RES_CUT_WIDTH) // 2
+        canvas.rect(L.LICON, x0 + inset, y - L.RES_CUT_LENGTH, x1 - inset, y)
+        canvas.rect(L.LICON, x0 + inset, top, x1 - inset, top + L.RES_CUT_LENGTH)
+        # li and met1 cover the head's contact region, which reaches 80 nm over the body
+        lower = (x0, y - head, x1, y + L.RES_CONTACT_REACH - head)
+        upper = (x0, top - L.RES_CONTACT_REACH + head, x1, top + head)
+        for pad in (lower, upper):
+            canvas.rect(L.LI, *pad)
+            canvas.rect(L.MET1, *pad)
+            _mcon_row(canvas, (pad[0] + pad[2]) // 2, pad[1], pad[3])
+        pads.append((lower, upper))
+
+    # series joins
+    for index in range(segments - 1):
+        side = 1 if index % 2 == 0 else 0
+        left, right = pads[index][side], pads[index + 1][side]
+        canvas.rect(L.MET1, left[0], left[1], right[2], right[3])
+
+    # implants and markers
+    x1 = x + (segments - 1) * pitch + width
+    grow = L.RES_NPC_ENCLOSURE
+    canvas.rect(L.NPC, x - grow, y - head - grow, x1 + grow, top + head + grow)
+    grow = L.RES_PSDM_ENCLOSURE
+    canvas.rect(L.PSDM, x - grow, y - head - grow, x1 + grow, top + head + grow)
+    grow = L.URPM_ENCLOSURE
+    extra = max(L.URPM_MIN - (x1 - x + 2 * grow), 0)
+    widen = -(-extra // (2 * L.GRID)) * L.GRID
+    outline = canvas.rect(L.URPM, x - grow - widen, y - head - grow, x1 + grow + widen, top + head + grow)
+
+    def centre(pad):
+        return (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2
+
+    end = pads[-1][1 if segments % 2 else 0]
+    return {"a": centre(pads[0][0]), "b": centre(end), "box": outline, "bodies": bodies}
+
+
+def _mcon_row(canvas, x, y0, y1):
+    pitch, half = L.MCON_CUT + L.MCON_SPACE, L.MCON_CUT // 2
+    count = (y1 - y0 - 2 * L.MET1_MCON_ENCLOSURE_ONE + L.MCON_SPACE) // pitch
+    start = snap((y0 + y1 - (count - 1) * pitch) // 2)
+    for k in range(count):
+        canvas.centred(L.MCON, x, start + k * pitch, half, half)
+
+
+def mim_cap(canvas, x, y, side_x, side_y):
+    """A cap_mim_m3_1 whose capm is side_x by side_y nm from (x, y): the met3 bottom plate around it, and an array
+    of via3 that fills it up to a met4 top plate."""
+    for value, name in ((side_x, "side_x"), (side_y, "side_y")):
+        _whole(value, name)
+        if value < L.CAPM_MIN or value % L.GRID:
+            raise ValueError(f"a capm side of {value} nm is under the kit's minimum of {L.CAPM_MIN} nm or off the grid")
+
+    capm = canvas.rect(L.CAPM, x, y, x + side_x, y + side_y)
+    grow = L.MET3_CAPM_ENCLOSURE
+    bottom = canvas.rect(L.MET3, x - grow, y - grow, x + side_x + grow, y + side_y + grow)
+
+    pitch, cut = L.VIA3_CUT + L.VIA3_SPACE, L.VIA3_CUT
+    places = []
+    for start, side in ((x, side_x), (y, side_y)):
+        count = (side - 2 * L.CAPM_VIA3_ENCLOSURE + L.VIA3_SPACE) // pitch
+        first = start + snap((side - count * pitch + L.VIA3_SPACE) // 2)
+        places.append([first + k * pitch for k in range(count)])
+    xs, ys = places
+    for cut_x in xs:
+        for cut_y in ys:
+            canvas.rect(L.VIA3, cut_x, cut_y, cut_x + cut, cut_y + cut)
+    grow = L.MET4_VIA3_ENCLOSURE
+    top = canvas.rect(L.MET4, xs[0] - grow, ys[0] - grow, xs[-1] + cut + grow, ys[-1] + cut + grow)
+    return {"capm": capm, "top": top, "bottom": bottom}
