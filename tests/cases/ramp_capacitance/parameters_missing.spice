@@ -1,0 +1,2 @@
+* parameters_cap_nom.spice without sw_cap_mim_dw
+.param sw_cap_mim_ca = {2e-15+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027000000000000003,1)
