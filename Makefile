@@ -30,11 +30,14 @@ stage: install $(TABLES)
 	$(AAL) size ota5t --spec specs/slope_preamp.toml --tables build/
 	$(AAL) layout ota5t
 
+# the block places the stage's cell as drawn by 'aal layout ota5t', so the stage comes first
 slope: install $(TABLES)
 	$(AAL) size slope-comparator --spec specs/slope_comparator.toml --tables build/
+	$(AAL) layout slope-comparator
 
 rules: install
 	$(PYTHON) rules/guard_ring.py build/gds/ota5t.gds --cell ota5t
+	$(PYTHON) rules/guard_ring.py build/gds/slope_comparator.gds --cell slope_comparator
 
 signoff:
 	signoff run $(CONFIG)

@@ -10,8 +10,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_patch_is_a_listed_fault():
-    config = tomllib.loads((ROOT / "signoff" / "ota5t.toml").read_text())
-    listed = sorted(fault["patch"] for fault in config["fault"])
+    listed = sorted(fault["patch"] for name in ("ota5t.toml", "slope_comparator.toml")
+                    for fault in tomllib.loads((ROOT / "signoff" / name).read_text())["fault"] if "patch" in fault)
     assert listed == [path.relative_to(ROOT).as_posix() for path in PATCHES]
 
 

@@ -1,0 +1,379 @@
+"""Layout of the slope comparator: the signed ota5t cell as an instance, the ramp buffer, the reference regulator,
+the block's own transistors, the res_xhigh_po reference and the MIM ramp."""
+
+import pathlib
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .. import slope_comparator as block
+from . import layers as L
+from . import ota5t as stage_layout
+from .primitives import Box, Canvas, PAD, hbar, mim_cap, nanometres, res_xhigh_po, stack, vbar, xhigh_po_segment_um
+from .rows import Part, Row, RowError, alternating, build
+
+PORTS = list(block.PORTS)
+CHANNEL_GAP = 1500      # stage to the first channel track, and last track to the lower row
+CHANNEL_PITCH = 1000
+CHANNEL_TRACK = 400
+STUB = 500
+CELL_GAP = 3000         # between the cells of the lower row
+RAMP_GAP = 5000         # lower row to the MIM row, room for the ramp bar
+CAP_GAP = 3000
+RESISTOR_PITCH = 1500
+RESISTOR_MARGIN = 2500
+
+# nets carried by the channel under the stage, top track first
+CHANNEL = ["vref", "bout", "out", "ibias", "en", "en_b", "rst", "vin", "trip", "rx", "rgate", "rn", "vdd", "vss"]
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def _via3(canvas, x, y):
+    half = L.VIA3_CUT // 2
+    canvas.centred(L.VIA3, x, y, half, half)
+    canvas.centred(L.MET3, x, y, half + L.MET3_VIA3_ENCLOSURE_ONE, half + L.MET3_VIA3_ENCLOSURE)
+    canvas.centred(L.MET4, x, y, half + L.MET4_VIA3_ENCLOSURE, half + L.MET4_VIA3_ENCLOSURE)
+
+
+# the cells of the lower row
+
+def amplifier(name, sizes, exits):
+    """A five-transistor amplifier: the mirror load, the pair as one row of ABBA groups with a dummy at each end,
+    and the tail units with their enable switches."""
+    fingers = sizes["pair_fingers"]
+    if fingers % 2 or fingers < 2:
+        raise LayoutError(f"{name}: the pair needs an even number of fingers a side for its ABBA groups, not {fingers}")
+    pair_w, pair_l = nanometres(sizes["pair_w"]), nanometres(sizes["pair_l"])
+    load = Part("m3 m4", nanometres(sizes["load_w"]), nanometres(sizes["load_l"]), ["m", "vss", "out"], ["m", "m"])
+    dummy = Part("dummy", pair_w, pair_l, ["t", "t"], ["t"], ["D"])
+    groups = fingers // 2
+    pair = Part("m1 m2", pair_w, pair_l, ["m"] + ["t", "out", "t", "m"] * groups, ["inp", "inn", "inn", "inp"] * groups)
+    units = sizes["tail_units"]
+    unit, switch = block.TAIL_UNIT, block.SWITCH_UNIT
+    tail = Part("m5", nanometres(unit["w"]), nanometres(unit["l"]), alternating(units, "t", "s"), ["ibias"] * units)
+    enable = Part("men", nanometres(switch["w"]), nanometres(switch["l"]), alternating(units, "vdd", "s"), ["en_b"] * units)
+    rows = [Row("n", "vss", [load]), Row("p", "t", [dummy, pair, dummy], rail=False, gap=pair_l), Row("p", "vdd", [tail, enable])]
+    canvas = Canvas(name)
+    cell = build(canvas, rows, ["vss", "m", "out", "t", "inp", "inn", "ibias", "en_b", "vdd"], exits)
+    return cell
+
+
+def _part(device, strips):
+    name, kind, drain, gate, source, bulk, w, l = device
+    return Part(name, nanometres(w), nanometres(l), strips, [gate] * (len(strips) - 1))
+
+
+def devices_cell(mirror_ratio):
+    """The block's own transistors: a row in the substrate and a row in the supply well."""
+    table = {device[0]: device for group in block.block_devices(mirror_ratio).values() for device in group}
+
+    def simple(name, source_first=True):
+        device = table[name]
+        return _part(device, [device[4], device[2]] if source_first else [device[2], device[4]])
+
+    mirror = [table[f"mrr_{index}"] for index in range(mirror_ratio)] + [table["mro"]]
+    if len({(device[6], device[7]) for device in mirror}) != 1:
+        raise LayoutError("the ramp mirror's units must share one size")
+    if mirror_ratio % 2:
+        raise LayoutError("the ramp mirror's diode needs an even number of units, two to each drain strip")
+    strips = ["vdd", "rg"] * (mirror_ratio // 2) + ["vdd", "ramp"]
+    mirror_part = Part("mrr mro", nanometres(mirror[0][6]), nanometres(mirror[0][7]), strips, ["rg"] * (len(strips) - 1))
+    # the switch's source is vin, not the ring's vss: it rises to a track like a drain
+    substrate = Row("n", "vss", [simple("min"), simple("mgd"), simple("mrs"), simple("mcr"), simple("mtn"),
+                                  simple("mpass"), simple("msw")])
+    supply = Row("p", "vdd", [simple("mip"), simple("mrp"), simple("mtp"), mirror_part])
+    orders = {0: ["ramp", "vin", "rx", "rg", "rgate", "rn", "en_b", "en", "rst", "out", "trip"],
+              1: ["ramp", "rg", "en", "en_b", "out", "trip"]}
+    canvas = Canvas("slope_devices")
+    trunks = ["ramp", "vss", "rg", "rx", "rgate", "rn", "vin", "rst", "en", "en_b", "out", "trip", "vdd"]
+    exits = {net: "top" for net in trunks if net not in ("ramp", "rg", "rst", "vss")}
+    exits |= {"ramp": "bottom", "rst": "both", "vss": "both"}
+    return build(canvas, [substrate, supply], trunks, exits, orders)
+
+
+@dataclass
+class Resistor:
+    canvas: object
+    exits: dict
+    box: Box
+    bodies: list = field(default_factory=list)
+
+
+def resistor_cell(length_um, segments):
+    """The reference resistor: equal bodies joined at their heads, both ends lifted to met3 at the top edge."""
+    body = nanometres(xhigh_po_segment_um(length_um, segments))
+    canvas = Canvas("slope_resistor")
+    drawn = res_xhigh_po(canvas, 0, 0, segments, body, RESISTOR_PITCH)
+    outline = drawn["box"]
+    top = outline.y1 + RESISTOR_MARGIN
+    exits = {}
+    for net, (x, y) in (("rx", drawn["a"]), ("rn", drawn["b"])):
+        stack(canvas, x, y, "met1", "met3")
+        vbar(canvas, "met3", x, y - PAD["met3"][1], top, STUB)
+        exits[net] = (x, top)
+    box = Box(outline.x0, outline.y0, outline.x1, top)
+    return Resistor(canvas, exits, box, drawn["bodies"])
+
+
+# the block
+
+@dataclass
+class Placed:
+    name: str
+    cell: object
+    offset: tuple
+    exits: dict            # net: (x, y) in the block's coordinates
+
+    def box(self, inner):
+        dx, dy = self.offset
+        return Box(inner.x0 + dx, inner.y0 + dy, inner.x1 + dx, inner.y1 + dy)
+
+
+@dataclass
+class Drawn:
+    canvas: Canvas
+    cells: dict
+    placed: list
+    stage: object
+    tracks: dict = field(default_factory=dict)
+    caps: list = field(default_factory=list)
+    points: dict = field(default_factory=dict)
+
+
+def _free(canvas, layers, box, clearance):
+    """Whether no shape of the stage on the given layers comes within clearance of box."""
+    for layer in layers:
+        for shape in canvas.shapes.get(layer, []):
+            if (shape.x0 < box.x1 + clearance and shape.x1 > box.x0 - clearance
+                    and shape.y0 < box.y1 + clearance and shape.y1 > box.y0 - clearance):
+                return False
+    return True
+
+
+def _rail_drop(stage, rail_y, x0, x1, avoid):
+    """A place on a met1 rail of the stage where a stack up to met4 touches no met2 or met3 of the stage."""
+    half = 400
+    for x in range(x1 - 2000, x0 + 2000, -100):
+        if any(abs(x - other) < 1500 for other in avoid):
+            continue
+        if _free(stage.canvas, (L.MET2, L.MET3), Box(x - half, rail_y - half, x + half, rail_y + half), 400):
+            return x
+    raise LayoutError(f"no free place for a supply drop on the stage's rail at y {rail_y / 1000} um")
+
+
+def _bar_drop(canvas, x, y):
+    """A place on the met2 bar under (x, y) where a via2 pad meets no other met2 and no met3 of the stage."""
+    bar = next((shape for shape in canvas.shapes[L.MET2] if shape.contains(x, y)), None)
+    if bar is None:
+        raise LayoutError(f"no met2 of the stage at ({x / 1000}, {y / 1000}) um")
+    def inline(shape):
+        return (shape.y0 >= bar.y0 - 30 and shape.y1 <= bar.y1 + 30 and shape.x0 < bar.x1 and shape.x1 > bar.x0)
+
+    half = 150
+    for place in range(bar.x0 + half, bar.x1 - half, 50):
+        pad = Box(place - half, y - half, place + half, y + half)
+        touching = [shape for shape in canvas.shapes[L.MET2]
+                    if shape.x0 < pad.x1 + 200 and shape.x1 > pad.x0 - 200 and shape.y0 < pad.y1 + 200 and shape.y1 > pad.y0 - 200]
+        if all(inline(shape) for shape in touching) and _free(canvas, (L.MET3,), pad, 300):
+            return place, y
+    raise LayoutError(f"no free place for a drop on the stage's met2 bar at y {y / 1000} um")
+
+
+def stage_drops(stage):
+    """Where each of the stage's ports leaves it downwards: (x, y, layer) in the stage's own coordinates."""
+    trunks, reach, points = stage.points["trunks"], stage.points["reach"], stage.points
+    drops = {}
+    for net, port in (("inp", "bout"), ("inn", "vref"), ("out", "out")):
+        drops[port] = (trunks[net], min(y for _, y in reach[net]) - stage_layout.TRUNK // 2, "met3")
+    drops["ibias"] = (*_bar_drop(stage.canvas, *points["ibias"]), "met2")
+    drops["en"] = (points["en"][0], points["en"][1], "met3")
+    avoid = [x for x, _, _ in drops.values()]
+    supply, load = points["supply_ring"], points["load_ring"]
+    x_vdd = _rail_drop(stage, points["vdd_rail"], supply.x0, supply.x1, avoid)
+    drops["vdd"] = (x_vdd, points["vdd_rail"], "met1")
+    x_vss = _rail_drop(stage, points["vss_rail"], load.x0, load.x1, avoid + [x_vdd])
+    drops["vss"] = (x_vss, points["vss_rail"], "met1")
+    return drops
+
+
+def check_stage(stage_cell, drawn):
+    """The stage's GDS cell must be the cell that its sizing draws, shape for shape."""
+    def layers(cell):
+        found = {}
+        for polygon in cell.polygons:
+            found.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+        return found
+
+    read, drawn_layers = layers(stage_cell), layers(drawn.canvas.cell())
+    if set(read) != set(drawn_layers) or any(
+            gdstk.boolean(read[key], drawn_layers[key], "xor", precision=1e-4) for key in read):
+        raise LayoutError("the stage's GDS is not the cell that the block's stage sizing draws; run 'aal layout ota5t' "
+                          "on the same sizing first")
+
+
+def draw(record, stage_cell=None):
+    """The block from a parsed sizing.json of aal size slope-comparator."""
+    if not isinstance(record, dict) or record.get("cell") != block.CELL:
+        raise LayoutError(f"the sizing is not of cell {block.CELL}")
+    for key in ("stage", "ramp", "amplifiers", "mirror_ratio", "cap_units", "cap_side_um", "resistor_segments"):
+        if key not in record:
+            raise LayoutError(f"the sizing lacks '{key}'; size the block again with aal size slope-comparator")
+    stage = stage_layout.draw(record["stage"])
+    if stage_cell is not None:
+        check_stage(stage_cell, stage)
+    canvas = Canvas(block.CELL)
+    drawn = Drawn(canvas, {}, [], stage)
+
+    cells = {
+        "rampbuf": amplifier("rampbuf", record["amplifiers"]["rampbuf"],
+                             {"inp": "bottom", "vss": "both", "inn": "top", "out": "top", "ibias": "top", "en_b": "top",
+                              "vdd": "top"}),
+        "slope_devices": devices_cell(record["mirror_ratio"]),
+        "regota": amplifier("regota", record["amplifiers"]["regota"],
+                            {net: "top" for net in ("inp", "inn", "out", "ibias", "en_b", "vdd", "vss")}),
+        "slope_resistor": resistor_cell(record["ramp"]["resistor_l_um"], record["resistor_segments"]),
+    }
+    drawn.cells = cells
+    port_nets = {"rampbuf": {"inp": "ramp", "inn": "bout", "out": "bout", "vss@bottom": "vss"},
+                 "regota": {"inp": "vref", "inn": "rx", "out": "rgate"},
+                 "slope_devices": {"rst@bottom": "rst@bottom", "vss@bottom": "vss@bottom"},
+                 "slope_resistor": {}}
+
+    # the stage and its drops into the channel
+    drops = stage_drops(stage)
+    stage_box = stage.canvas.bbox()
+    channel_top = stage_box.y0 - CHANNEL_GAP
+    tracks = {net: channel_top - index * CHANNEL_PITCH for index, net in enumerate(CHANNEL)}
+    row_top = tracks[CHANNEL[-1]] - CHANNEL_GAP
+    drawn.tracks = tracks
+    stubs = {net: [] for net in CHANNEL}
+
+    for net, (x, y, layer) in drops.items():
+        track = tracks[net]
+        if layer == "met3" and net != "en":
+            vbar(canvas, "met3", x, track - STUB // 2, y + STUB // 2, STUB)
+        else:
+            # up to met4 at the stage's label, down over the stage on met4, and into the channel on met3
+            if layer != "met3":
+                stack(canvas, x, y, layer, "met3", along="x")
+            _via3(canvas, x, y)
+            turn = stage_box.y0 - 400
+            vbar(canvas, "met4", x, turn, y, CHANNEL_TRACK)
+            _via3(canvas, x, turn)
+            vbar(canvas, "met3", x, track - STUB // 2, turn, STUB)
+        stubs[net].append((x, "down"))
+
+    # the lower row, left to right, shifted where a trunk would meet a drop from the stage
+    taken = [x for x, _, _ in drops.values()]
+    x = stage_box.x0
+    bottoms = []
+    for name, cell in cells.items():
+        box = cell.box
+        while True:
+            dx, dy = x - box.x0, row_top - box.y1
+            exits = {net: (ex + dx, ey + dy) for net, (ex, ey) in cell.exits.items()}
+            clash = [ex for net, (ex, ey) in exits.items() if not net.endswith("@bottom") and ey == row_top
+                     and any(abs(ex - other) < 1200 for other in taken)]
+            if not clash:
+                break
+            x += 500
+        placed = Placed(name, cell, (dx, dy), exits)
+        drawn.placed.append(placed)
+        bottoms.append(box.y0 + dy)
+        x = box.x1 + dx + CELL_GAP
+        for net, (ex, ey) in exits.items():
+            block_net = port_nets[name].get(net, net)
+            if ey == row_top and not net.endswith("@bottom"):
+                if block_net not in tracks:
+                    raise LayoutError(f"{name}: {net} leaves at the top but the channel carries no {block_net}")
+                vbar(canvas, "met3", ex, ey, tracks[block_net] + STUB // 2, STUB)
+                stubs[block_net].append((ex, "up"))
+                taken.append(ex)
+
+    # channel tracks, with a via at every stub
+    for net, ends in stubs.items():
+        xs = [x for x, _ in ends]
+        if len(xs) < 1:
+            raise LayoutError(f"channel net {net} has no stub")
+        hbar(canvas, "met4", min(xs) - 1000, max(xs) + 300, tracks[net], CHANNEL_TRACK)
+        for x in xs:
+            _via3(canvas, x, tracks[net])
+
+    # ports on the channel's met4, at the left end of each track
+    for net in ("vdd", "vss", "vin", "vref", "ibias", "en", "rst", "trip"):
+        xs = [x for x, _ in stubs[net]]
+        canvas.label("met4", net, min(xs) - 600, tracks[net])
+
+    # the MIM row under the ramp buffer and the devices, and the ramp bar over it
+    row_bottom = min(bottoms)
+    ramp_y = row_bottom - RAMP_GAP // 2
+    caps_top = row_bottom - RAMP_GAP
+    side = nanometres(record["cap_side_um"])
+    kick = nanometres(record["ramp"]["kick_side_um"])
+    x = stage_box.x0 + 2000
+    grow = L.MET3_CAPM_ENCLOSURE
+    for index in range(record["cap_units"]):
+        cap = mim_cap(canvas, x, caps_top - grow - side, side, side)
+        drawn.caps.append(("vss", cap))
+        x += side + 2 * grow + CAP_GAP
+    x_rst = next(exit for item, exit in ((item, item.exits.get("rst@bottom")) for item in drawn.placed) if exit)[0]
+    x = max(x, x_rst - kick // 2)
+    cap = mim_cap(canvas, x, caps_top - grow - kick, kick, kick)
+    drawn.caps.append(("rst", cap))
+
+    placed = {item.name: item for item in drawn.placed}
+    ramp_exits = [placed["rampbuf"].exits["inp"], placed["slope_devices"].exits["ramp"]]
+    for x_exit, y_exit in ramp_exits:
+        vbar(canvas, "met3", x_exit, ramp_y - STUB // 2, y_exit, STUB)
+        _via3(canvas, x_exit, ramp_y)
+    tops = [cap["top"] for _, cap in drawn.caps]
+    plate_xs = [(box.x0 + box.x1) // 2 for box in tops]
+    xs = [x for x, _ in ramp_exits] + plate_xs
+    hbar(canvas, "met4", min(xs) - 300, max(xs) + 300, ramp_y, CHANNEL_TRACK)
+    for x_plate, box in zip(plate_xs, tops):
+        vbar(canvas, "met4", x_plate, box.y1 - 200, ramp_y, CHANNEL_TRACK)
+
+    # bottom plates: vss from the ramp buffer, rst from the devices
+    plates = [cap["bottom"] for net, cap in drawn.caps if net == "vss"]
+    canvas.rect(L.MET3, plates[0].x0, plates[0].y1 - 2000, plates[-1].x1, plates[0].y1)
+    kick_plate = next(cap["bottom"] for net, cap in drawn.caps if net == "rst")
+    for plate, (x_exit, y_exit) in ((plates[0], placed["rampbuf"].exits["vss@bottom"]),
+                                    (kick_plate, placed["slope_devices"].exits["rst@bottom"])):
+        y_join = plate.y1 - 1000
+        vbar(canvas, "met3", x_exit, y_join, y_exit, STUB)
+        if not plate.x0 + 300 <= x_exit <= plate.x1 - 300:
+            hbar(canvas, "met3", x_exit, (plate.x0 + plate.x1) // 2, y_join, STUB)
+    drawn.points.update(drops=drops, ramp_y=ramp_y)
+    return drawn
+
+
+def library(record, stage_cell):
+    drawn = draw(record, stage_cell)
+    cells = {name: cell.canvas.cell() for name, cell in drawn.cells.items()}
+    top = drawn.canvas.cell()
+    top.add(gdstk.Reference(stage_cell, (0, 0)))
+    for item in drawn.placed:
+        dx, dy = item.offset
+        top.add(gdstk.Reference(cells[item.name], (dx / 1000, dy / 1000)))
+    result = gdstk.Library(unit=1e-6, precision=1e-9)
+    result.add(stage_cell, *cells.values(), top)
+    return result, drawn
+
+
+def write(record, stage_gds, path):
+    """Draw the block from a parsed sizing.json, with the stage read from the GDS that aal layout ota5t wrote."""
+    try:
+        source = gdstk.read_gds(str(stage_gds))
+    except (OSError, RuntimeError) as error:
+        raise LayoutError(f"{stage_gds}: cannot read the stage's GDS ({error}); run 'aal layout ota5t' first") from None
+    stage_cell = next((cell for cell in source.cells if cell.name == "ota5t"), None)
+    if stage_cell is None:
+        raise LayoutError(f"{stage_gds} holds no cell ota5t")
+    result, drawn = library(record, stage_cell)
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    result.write_gds(str(path))
+    return drawn

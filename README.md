@@ -7,7 +7,7 @@ aal-gmid-sizer sizes analog blocks on the SKY130 process with the gm/ID method. 
     make
     make test
 
-`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/` (once; remove the folder to sweep again), sizes the stage from the tables, builds every netlist, bench and layout from source, runs the project's own guard-ring rule and then the whole sign-off of both blocks (`signoff run signoff/ota5t.toml` and `signoff run signoff/slope_comparator.toml`; the slope comparator has no layout yet and is judged on its schematic). `make test` installs the same environment and runs pytest.
+`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/` (once; remove the folder to sweep again), sizes the stage from the tables, builds every netlist, bench and layout from source, runs the project's own guard-ring rule on both layouts and then the whole sign-off of both blocks (`signoff run signoff/ota5t.toml` and `signoff run signoff/slope_comparator.toml`), each on its extracted layout. `make test` installs the same environment and runs pytest.
 
 The command `aal` is installed in `.venv/bin`. Put that folder on the PATH to type the commands below as written:
 
@@ -26,10 +26,12 @@ The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayo
 | `aal size ota5t --sizes specs/ota5t_first_cut.toml` | writes the same views from fixed sizes, here the first cut of the stage |
 | `aal verify ota5t --corners tt,ss_hot,ff_cold --mc 40 --seed 11` | runs the ac bench at each corner and the offset bench 40 times at each corner on the kit's mismatch section, compares them with `build/ota5t/prediction.json` and fails (exit 1) unless gain is within 2 dB, unity-gain frequency within 20 % and offset sigma within 30 %; the report goes to `build/ota5t/verify/report.md`, and `--extracted FILE` runs it on an extracted netlist |
 | `aal layout ota5t` | draws `build/gds/ota5t.gds` from `build/ota5t/sizing.json` |
+| `aal layout slope-comparator` | draws `build/gds/slope_comparator.gds` from `build/slope_comparator/sizing.json`, with the stage placed as an instance of the cell in `build/gds/ota5t.gds` (`--stage FILE`), which must be the cell that the block's stage sizing draws |
 | `aal size slope-comparator` | sizes the slope comparator from `specs/slope_comparator.toml` (the stage through the same path as `aal size ota5t --spec`, then the ramp's capacitor, reference current and resistor from the converter's numbers), prints the predicted slope, span and supply current at each corner of `signoff/slope_comparator.limits.toml`, and writes `build/slope_comparator/`: the netlist, the conversion, supply and power-down benches, the pin list and `sizing.json` |
-| `make views` | sizes the stage from `specs/slope_preamp.toml`, draws its layout and sizes the slope comparator |
-| `make rules` | the project's own guard-ring rule on the layout |
+| `make views` | sizes the stage from `specs/slope_preamp.toml`, draws its layout, then sizes the slope comparator and draws its layout |
+| `make rules` | the project's own guard-ring rule on both layouts |
 | `make wiring` | extracts the stage's layout and rewrites `specs/ota5t_wiring.toml`, the wiring per pair finger that the sizer reads (CI never runs it) |
+| `.venv/bin/python -m aal.ramp_capacitance` | compares the ramp capacitance of the slope comparator's extracted netlist (the sign-off's, or `--netlist FILE`) with the kit's hand calculation and the sizer's value, and fails on a missing, extra or swapped MIM unit |
 | `make drc`, `make lvs`, `make pex` | the sign-off's DRC, LVS, and extraction with re-simulation of the specification |
 
 The sizer rounds the pair to whole 5 um fingers, a multiple of four a side, and every other width it chooses to the 10 nm grid. `aal layout` draws any device on the kit's 5 nm grid except the pair, whose width and length must be whole multiples of 10 nm so that its rows centre on the grid; a sizes file with a pair off that grid is refused by `aal size`.
@@ -43,5 +45,5 @@ The sizer rounds the pair to whole 5 um fingers, a multiple of four a side, and 
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `rules/` | the project's own layout rule |
 | `tests/` | pytest; `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted faults |
-| `tools/` | studies and benchmarks run outside CI (crossings, enable schemes, wiring, datasheet figures, run times), each stating the runs it makes |
+| `tools/` | studies and benchmarks run outside CI (crossings, enable schemes, wiring, datasheet figures and layout pictures, run times), each stating the runs it makes |
 | `doc/` | datasheets (`ota5t.md`, `slope_comparator.md`), studies, the design review and the listed misses |
