@@ -34,6 +34,8 @@ Every finger is its own instance in the netlist and its own poly finger in the l
 
 The pair stands in rows of one device each in the order A B B A, with dummy fingers at both ends of every row, so that the centroids of M1 and M2 coincide. Every drain strip is shared by two fingers and is picked up by one contact under a met2 bus for each row. The pair sits in its own n-well with an n-tap ring tied to `tail`. The tail mirror, the enable switches, MPU and the inverter's PMOS sit above it in a second n-well with an n-tap ring at `vdd`, and the load, MCL and the inverter's NMOS sit beside it in a p-tap ring at `vss`. The load stands in one row in the order A B B A, two fingers of M3 (A) and two of M4 (B), with a dummy finger at each end whose gate, source and drain are on `vss`, so that LVS drops it as a shorted device. Because M3 and M4 can share only a `vss` strip, the diffusion is broken on both sides of the M4 fingers. Each dummy then stands between `vss` sources, the two M4 fingers share one `out` drain, and each M3 finger has a `mir` drain of its own at the inner end of an outer island. The drains of M3 are strapped in li to the gates' poly bar, so that the met2 bus of `mir` ends at the first M3 finger and only that of `out` runs the length of the load. The sign-off run below gives an area of 6574.6 um2 and 720.8 fF of wiring in all. The wiring of `out` and `mir` that the sizer uses, 39.43 and 46.50 fF over 200 fingers a side, was measured on this layout by `make wiring`.
 
+![The stage's layout: the pair's eight rows in their well on the left, the load's p-tap ring on the right and the supply well above it (drawn from build/gds/ota5t.gds by tools/layout_pictures.py)](figures/ota5t_layout.png)
+
 ## Sign-off
 
 The figures below are from `signoff run signoff/ota5t.toml -v -j 4` on commit f440f47, after `make views`, on the netlist extracted from the layout. The run ended `SIGNOFF OPEN`: DRC (the kit's KLayout deck and Magic's full rules), LVS (450 devices and 7 ports) and every binding row passed, and two planted faults stand open in `signoff/pending`. The offset row is judged on the mean and 3 sigma of 60 mismatch samples at tt. The run's `spec/values.csv` gives the mean minus 3 sigma as -0.842 mV and the mean plus 3 sigma as 2.325 mV, so the mean is 0.742 mV and sigma 0.528 mV.
