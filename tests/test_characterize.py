@@ -1,3 +1,4 @@
+import ast
 import io
 import json
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aal import characterize, ngspice
+from aal import characterize, mismatch, ngspice
 from aal.cli import joined, main, parser
 from aal.ota5t import junctions as strip
 from aal.tables import TableError, load, load_junctions
@@ -118,18 +119,74 @@ def test_junction_term_matches_a_separate_ac_run(reduced, tmp_path):
 
 
 def test_failed_junction_run_publishes_no_table(tmp_path, capsys, monkeypatch):
-    made = characterize.junction_deck
+    made = characterize.junction_instances
 
-    def broken(device, corner, length, temperatures, library):
-        deck = made(device, corner, length, temperatures, library)
-        return deck.replace(".control", "xbad d 0 0 0 sky130_fd_pr__nokit_01v8 w=5 l=1\n.control")
+    def broken(device, length):
+        return made(device, length) + ["xbad dj 0 0 0 sky130_fd_pr__nokit_01v8 w=5 l=1"]
 
-    monkeypatch.setattr(characterize, "junction_deck", broken)
+    monkeypatch.setattr(characterize, "junction_instances", broken)
     out = tmp_path / "tables"
     assert main(REDUCED + ["--out", str(out)]) == 2
     assert "unknown subckt" in capsys.readouterr().err
     assert leftovers(out) == []
-    assert (out / "runs" / "junctions_pfet_01v8_tt" / "ngspice.log").is_file()
+    assert (out / "runs" / "pfet_01v8_tt" / "ngspice.log").is_file()
+
+
+def test_junction_figures_that_disagree_publish_no_table(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(characterize, "JUNCTION_TOLERANCE", -1.0)
+    out = tmp_path / "tables"
+    assert main(REDUCED + ["--out", str(out)]) == 2
+    assert "pfet_01v8_tt.sp: the finger without ad, as, pd and ps holds" in capsys.readouterr().err
+    assert leftovers(out) == []
+
+
+def test_one_deck_holds_the_sweeps_and_the_junction_with_one_model_load():
+    deck = characterize.sweep_deck("nfet_01v8", "ss", [0.5, 2.0], [-40.0, 125.0], "kit.lib").splitlines()
+    assert [line for line in deck if line.startswith(".lib")] == [".lib kit.lib ss"]
+    assert [line.split()[0] for line in deck if line.startswith("x")] == ["x1", "x2", "xj1", "xj2", "xj3", "xj4"]
+    for line in (line for line in deck if line.startswith("xj")):
+        assert line.split()[1:5] == ["dj", "0", "0", "0"] and line.split()[7] == "l=0.5", line
+    analyses = [line for line in deck if line.startswith(("option temp", "dc ", "delete"))]
+    assert analyses == ["option temp=-40", "dc vg 0 1.8 0.01 vd 0 1.8 0.025", "option temp=125",
+                        "dc vg 0 1.8 0.01 vd 0 1.8 0.025", "delete all", "option temp=-40", "dc vj 0 1.8 0.1",
+                        "option temp=125", "dc vj 0 1.8 0.1"]
+    saved = deck.index("delete all")
+    assert not any("xj" in line for line in deck[:saved] if line.startswith("save"))
+    assert all("xj" in line for line in deck[saved:] if line.startswith("save"))
+
+
+@pytest.mark.parametrize("printed, passes", [
+    ([27.0, -40.0, 27.0, -40.0], True),
+    ([27.0, -40.0, 27.0], False),
+    ([27.0, -40.0, 27.0, -40.0, 27.0], False),
+    ([27.0, -40.0, -40.0, 27.0], False),
+    ([27.0, -40.0], False),
+])
+def test_run_needs_every_temperature_for_the_sweeps_and_again_for_the_junction(tmp_path, monkeypatch, printed, passes):
+    output = "".join(f"Doing analysis at TEMP = {value:f} and TNOM = 27.000000\n" for value in printed)
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: output)
+    if passes:
+        assert characterize.run_at("* deck", tmp_path, "deck.sp", [27.0, -40.0]) == output
+        return
+    with pytest.raises(characterize.CharacterizeError, match=r"the sweeps and the junction ran at \[.*\] C, "
+                                                             r"not at \[27.0, -40.0, 27.0, -40.0\] C"):
+        characterize.run_at("* deck", tmp_path, "deck.sp", [27.0, -40.0])
+
+
+def imported(module):
+    """Every module that a source file imports, at its top or inside a function."""
+    found = set()
+    for node in ast.walk(ast.parse(Path(module.__file__).read_text())):
+        if isinstance(node, ast.Import):
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            found |= {node.module or ""} | {f"{node.module or ''}.{alias.name}" for alias in node.names}
+    return found
+
+
+def test_the_import_runs_from_mismatch_to_characterize_only():
+    assert not any(name.split(".")[-1] == "mismatch" for name in imported(characterize))
+    assert "characterize" in imported(mismatch)
 
 
 def test_gm_id_30_at_tt_and_l_1_fails_and_names_the_peak(reduced):

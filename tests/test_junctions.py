@@ -195,7 +195,7 @@ def test_junction_length_is_1_um_when_swept_and_else_the_first(lengths, chosen):
 
 def raw_file(path, device="pfet_01v8", points=19, offset=0.0, names=None):
     """A binary raw file of one junction sweep with made-up capacitances."""
-    names = names or ["v(d)"] + [characterize.probe(index, device, "capbd") for index in range(4)]
+    names = names or ["v(dj)"] + [characterize.junction_probe(index, device) for index in range(4)]
     reverse = np.round(np.arange(points) * 0.1, 9) + offset
     columns = [characterize.DEVICES[device] * reverse] + [np.full(points, 1e-15 * (index + 1))
                                                           for index in range(len(names) - 1)]
@@ -216,7 +216,9 @@ def test_junction_raw_file_is_read_by_finger(tmp_path):
 @pytest.mark.parametrize("change, cause", [
     ({"points": 18}, "18 points, and the junction sweep has 19"),
     ({"offset": 2e-6}, "the junction sweep is off the grid by 2e-06 V"),
-    ({"names": ["v(d)", "@m.x1.msky130_fd_pr__pfet_01v8[capbd]"]}, r"no vector @m.x2.msky130_fd_pr__pfet_01v8\[capbd\]"),
+    ({"names": ["v(dj)", "@m.xj1.msky130_fd_pr__pfet_01v8[capbd]"]}, r"no vector @m.xj2.msky130_fd_pr__pfet_01v8\[capbd\]"),
+    ({"names": ["v(dj)", "@m.x1.msky130_fd_pr__pfet_01v8[capbd]"]}, r"no vector @m.xj1.msky130_fd_pr__pfet_01v8\[capbd\]"),
+    ({"names": ["v(d)"] + [f"@m.xj{index}.msky130_fd_pr__pfet_01v8[capbd]" for index in range(1, 5)]}, r"no vector v\(dj\)"),
 ])
 def test_junction_raw_file_off_the_sweep_fails(tmp_path, change, cause):
     with pytest.raises(CharacterizeError, match=cause):

@@ -125,3 +125,20 @@ def test_decks_of_one_area_are_joined():
     (joined,) = mismatch.merge([first, second])
     assert joined["samples"] == 15 and joined["seeds"] == [1, 2]
     assert joined["vth"].shape == (15, 2)
+
+
+@pytest.mark.parametrize("samples, passes", [(2, False), (3, True)])
+def test_pairs_need_three_samples_for_a_sigma(samples, passes):
+    if not passes:
+        with pytest.raises(CharacterizeError, match="--mismatch 2: at least 3 samples are needed for a sigma"):
+            mismatch.Pairs(["pfet_01v8"], [1.0], samples, 7)
+        return
+    pairs = mismatch.Pairs(["pfet_01v8"], [1.0, 4.0], samples, 7)
+    assert [(deck["l"], deck["samples"], deck["seed"]) for deck in pairs.decks] == [(1.0, 3, 7), (4.0, 3, 8)]
+
+
+def test_pairs_fit_with_their_own_seed():
+    pairs = mismatch.Pairs(["pfet_01v8"], [1.0, 4.0], 100, 7)
+    results = [synthetic("pfet_01v8", 5.0, length, 100, 5.856, seed=index) for index, length in enumerate((1.0, 4.0))]
+    record = pairs.fit(results, ngspice.kit_library(), FACTS)
+    assert record["seed"] == 7 and record["devices"]["pfet_01v8"]["avt_mv_um"] == pytest.approx(5.856, rel=1e-9)

@@ -110,26 +110,55 @@ def ammeter(index):
     return f"vm{index + 1}"
 
 
+def junction_instance(index):
+    return f"xj{index + 1}"
+
+
+def junction_probe(index, device):
+    return f"@m.{junction_instance(index)}.m{subcircuit(device)}[capbd]"
+
+
+def saves(vectors):
+    return ["save " + " ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
+
+
+def junction_instances(device, length):
+    """The drain-junction fingers on their own drain node dj, with gate, source and bulk at ground."""
+    lines = []
+    for index, sizes in enumerate(junction_geometries().values()):
+        drawn = "" if sizes is None else " ad={0:g} as={0:g} pd={1:g} ps={1:g}".format(*sizes)
+        lines.append(f"{junction_instance(index)} dj 0 0 0 {subcircuit(device)} w={FINGER_UM:g} l={length:g}{drawn}")
+    return lines
+
+
 def sweep_deck(device, corner, lengths, temperatures, library):
     polarity = DEVICES[device]
-    lines = [f"* {device} {corner}: gate and drain sweeps of one {FINGER_UM:g} um finger per length",
-             f".lib {library} {corner}"]
+    junction = junction_length(lengths)
+    lines = [f"* {device} {corner}: gate and drain sweeps of one {FINGER_UM:g} um finger per length, and the drain "
+             f"junction at L {junction:g} um with and without ad, as, pd and ps", f".lib {library} {corner}"]
     # the drain current is read through a 0 V source, so it holds the junction leakage that the model's id leaves out
     for index, length in enumerate(lengths):
         lines.append(f"{ammeter(index)} d d{index + 1} 0")
         lines.append(f"{instance(index)} d{index + 1} g 0 0 {subcircuit(device)} w={FINGER_UM:g} l={length:g}")
-    lines += ["vg g 0 0", "vd d 0 0", "", ".control", "set filetype=binary"]
+    lines += junction_instances(device, junction)
+    lines += ["vg g 0 0", "vd d 0 0", "vj dj 0 0", "", ".control", "set filetype=binary"]
 
-    vectors = ["v(g)", "v(d)"] + [probe(index, device, quantity)
-                                  for index in range(len(lengths)) for quantity in SAVED]
-    for start in range(0, len(vectors), 8):
-        lines.append("save " + " ".join(vectors[start:start + 8]))
-
+    # gate and drain sweeps
+    lines += saves(["v(g)", "v(d)"] + [probe(index, device, quantity)
+                                       for index in range(len(lengths)) for quantity in SAVED])
     gate_stop, drain_stop = polarity * SPAN_V, polarity * SPAN_V
     for index, temperature in enumerate(temperatures):
         lines += [f"option temp={temperature:g}",
                   f"dc vg 0 {gate_stop:g} {polarity * VGS_STEP_V:g} vd 0 {drain_stop:g} {polarity * VDS_STEP_V:g}",
                   f"write sweep{index}.raw", "destroy all"]
+
+    # delete all drops the save list of the sweeps, so the junction raw files hold the junction vectors alone
+    lines += ["delete all"]
+    lines += saves(["v(dj)"] + [junction_probe(index, device) for index in range(len(junction_geometries()))])
+    for index, temperature in enumerate(temperatures):
+        lines += [f"option temp={temperature:g}",
+                  f"dc vj 0 {drain_stop:g} {polarity * JUNCTION_STEP_V:g}",
+                  f"write junction{index}.raw", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -181,26 +210,33 @@ def read_sweep(path, device, lengths):
     return raw
 
 
-def run_at(deck, folder, name, temperatures, what):
-    """Run a deck that steps the temperatures in order, and check that ngspice ran each of them."""
+def run_at(deck, folder, name, temperatures):
+    """Run a deck that steps the temperatures in order for the sweeps and again for the junction, and check that
+    ngspice ran each of them."""
     try:
         output = ngspice.run(deck, folder, name)
     except ngspice.NgspiceError as error:
         raise CharacterizeError(str(error)) from None
-    ran = ngspice.temperatures(output)
-    if len(ran) != len(temperatures) or any(abs(a - b) > 1e-9 for a, b in zip(ran, temperatures)):
-        raise CharacterizeError(f"{folder}: the {what} ran at {ran} C, not at {temperatures} C")
+    ran, wanted = ngspice.temperatures(output), list(temperatures) * 2
+    if len(ran) != len(wanted) or any(abs(a - b) > 1e-9 for a, b in zip(ran, wanted)):
+        raise CharacterizeError(f"{folder}: the sweeps and the junction ran at {ran} C, not at {wanted} C")
     return output
 
 
 def sweep(device, corner, lengths, temperatures, library, folder):
-    """One ngspice process for a device and corner; the saved quantities as arrays (temperature, length, VGS, VDS)."""
-    run_at(sweep_deck(device, corner, lengths, temperatures, library), folder, f"{device}_{corner}.sp", temperatures, "sweeps")
+    """One ngspice process for a device and corner: the saved quantities as arrays (temperature, length, VGS, VDS)
+    and the junction figures as arrays (temperature, voltage)."""
+    folder, name = Path(folder), f"{device}_{corner}.sp"
+    run_at(sweep_deck(device, corner, lengths, temperatures, library), folder, name, temperatures)
 
-    sweeps = [read_sweep(Path(folder) / f"sweep{index}.raw", device, lengths) for index in range(len(temperatures))]
+    sweeps = [read_sweep(folder / f"sweep{index}.raw", device, lengths) for index in range(len(temperatures))]
+    junctions = [read_junction(folder / f"junction{index}.raw", device) for index in range(len(temperatures))]
     for index in range(len(temperatures)):
-        (Path(folder) / f"sweep{index}.raw").unlink()
-    return {quantity: np.stack([one[quantity] for one in sweeps]) for quantity in SAVED}
+        (folder / f"sweep{index}.raw").unlink()
+        (folder / f"junction{index}.raw").unlink()
+    raw = {quantity: np.stack([one[quantity] for one in sweeps]) for quantity in SAVED}
+    capacitances = {finger: np.stack([one[finger] for one in junctions]) for finger in junction_geometries()}
+    return raw, junction_figures(capacitances, folder / name)
 
 
 def junction_length(lengths):
@@ -216,24 +252,6 @@ def junction_geometries():
             for name, sizes in geometries.items()}
 
 
-def junction_deck(device, corner, length, temperatures, library):
-    polarity = DEVICES[device]
-    lines = [f"* {device} {corner}: drain junction of one {FINGER_UM:g} um finger at L {length:g} um, "
-             f"with and without ad, as, pd and ps", f".lib {library} {corner}"]
-    for index, sizes in enumerate(junction_geometries().values()):
-        drawn = "" if sizes is None else " ad={0:g} as={0:g} pd={1:g} ps={1:g}".format(*sizes)
-        lines.append(f"{instance(index)} d 0 0 0 {subcircuit(device)} w={FINGER_UM:g} l={length:g}{drawn}")
-    lines += ["vd d 0 0", "", ".control", "set filetype=binary"]
-    lines.append("save v(d) " + " ".join(probe(index, device, "capbd") for index in range(len(junction_geometries()))))
-
-    for index, temperature in enumerate(temperatures):
-        lines += [f"option temp={temperature:g}",
-                  f"dc vd 0 {polarity * SPAN_V:g} {polarity * JUNCTION_STEP_V:g}",
-                  f"write junction{index}.raw", "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def read_junction(path, device):
     """capbd of every finger of one temperature along the reverse voltage, checked against the grid."""
     plots = ngspice.read_raw(path)
@@ -244,13 +262,13 @@ def read_junction(path, device):
     reverse = axis(JUNCTION_STEP_V)
     if values.shape[0] != len(reverse):
         raise CharacterizeError(f"{path}: {values.shape[0]} points, and the junction sweep has {len(reverse)}")
-    wanted = ["v(d)"] + [probe(index, device, "capbd") for index in range(len(junction_geometries()))]
+    wanted = ["v(dj)"] + [junction_probe(index, device) for index in range(len(junction_geometries()))]
     if missing := [name for name in wanted if name.lower() not in column]:
         raise CharacterizeError(f"{path}: no vector {missing[0]}")
-    error = np.max(np.abs(DEVICES[device] * values[:, column["v(d)"]] - reverse))
+    error = np.max(np.abs(DEVICES[device] * values[:, column["v(dj)"]] - reverse))
     if error > GRID_TOLERANCE_V:
         raise CharacterizeError(f"{path}: the junction sweep is off the grid by {error:.3g} V")
-    return {name: values[:, column[probe(index, device, "capbd").lower()]]
+    return {name: values[:, column[junction_probe(index, device).lower()]]
             for index, name in enumerate(junction_geometries())}
 
 
@@ -281,19 +299,6 @@ def junction_figures(capacitances, where):
             f"{reverse[worst[-1]]:g} V reverse, and the gate edge of the drawn fingers gives "
             f"{(edge * width)[worst]:.5g} F ({deviation[worst]:.2g} apart)")
     return dict(zip(JUNCTION_FIGURES, (area, perimeter, edge)))
-
-
-def junctions(device, corner, length, temperatures, library, folder):
-    """One ngspice process for the drain junction of a device and corner; the figures as arrays (temperature, voltage)."""
-    run_at(junction_deck(device, corner, length, temperatures, library), folder, f"junctions_{device}_{corner}.sp",
-           temperatures, "junction sweeps")
-
-    paths = [Path(folder) / f"junction{index}.raw" for index in range(len(temperatures))]
-    sweeps = [read_junction(path, device) for path in paths]
-    capacitances = {name: np.stack([one[name] for one in sweeps]) for name in junction_geometries()}
-    for path in paths:
-        path.unlink()
-    return junction_figures(capacitances, Path(folder) / f"junctions_{device}_{corner}.sp")
 
 
 def junction_record(figures, corners, temperatures, length, facts, library):
@@ -414,15 +419,11 @@ def publish(staging, out, names):
             os.replace(staging / f"{name}{suffix}", out / f"{name}{suffix}")
 
 
-def characterize(devices, lengths, corners, temperatures, out, jobs=None, command="", mismatch=None, seed=1,
-                 stream=None):
-    """Sweep every device and corner and, when mismatch is a count, the Monte Carlo pairs; returns the written names."""
-    from . import mismatch as pelgrom
-
+def characterize(devices, lengths, corners, temperatures, out, jobs=None, command="", pairs=None, stream=None):
+    """Sweep every device and corner and, when pairs is given (a mismatch.Pairs), run and fit its Monte Carlo decks
+    in the same pool; returns the written names."""
     library = ngspice.kit_library()
     devices = check_devices(devices)
-    if mismatch is not None and mismatch < 3:
-        raise CharacterizeError(f"--mismatch {mismatch}: at least 3 samples are needed for a sigma")
     facts = kit_facts(library, command)
     out = Path(out)
     shutil.rmtree(out / "runs", ignore_errors=True)
@@ -430,30 +431,24 @@ def characterize(devices, lengths, corners, temperatures, out, jobs=None, comman
     staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
     try:
         sweeps = [(device, corner) for device in devices for corner in corners]
-        decks = pelgrom.decks(devices, lengths, mismatch, seed) if mismatch is not None else []
-        length = junction_length(lengths)
-        progress = Progress(2 * len(sweeps) + len(decks), stream)
+        decks = pairs.decks if pairs is not None else []
+        progress = Progress(len(sweeps) + len(decks), stream)
 
         def one_sweep(device, corner):
-            raw = sweep(device, corner, lengths, temperatures, library, out / "runs" / archive_name(device, corner))
-            return write_table(raw, device, corner, lengths, temperatures, staging, facts, library)
-
-        def one_junction(device, corner):
-            folder = out / "runs" / f"junctions_{archive_name(device, corner)}"
-            return junctions(device, corner, length, temperatures, library, folder)
+            raw, figures = sweep(device, corner, lengths, temperatures, library, out / "runs" / archive_name(device, corner))
+            return write_table(raw, device, corner, lengths, temperatures, staging, facts, library), figures
 
         tasks = [lambda device=device, corner=corner: one_sweep(device, corner) for device, corner in sweeps]
-        tasks += [lambda device=device, corner=corner: one_junction(device, corner) for device, corner in sweeps]
-        tasks += [lambda deck=deck: pelgrom.run_deck(deck, library, out / "runs") for deck in decks]
+        tasks += [lambda deck=deck: pairs.run(deck, library, out / "runs") for deck in decks]
         results = run_pool(tasks, jobs, progress)
-        names = results[:len(sweeps)]
-        figures = dict(zip(sweeps, results[len(sweeps):2 * len(sweeps)]))
+        names = [name for name, _ in results[:len(sweeps)]]
+        figures = {where: junction for where, (_, junction) in zip(sweeps, results[:len(sweeps)])}
 
         written = [out / f"{name}.npz" for name in names]
-        junction = junction_record(figures, corners, temperatures, length, facts, library)
+        junction = junction_record(figures, corners, temperatures, junction_length(lengths), facts, library)
         (staging / f"{JUNCTIONS}.part").write_text(json.dumps(junction, indent=1) + "\n")
         if decks:
-            record = pelgrom.fit(results[2 * len(sweeps):], library, facts, seed)
+            record = pairs.fit(results[len(sweeps):], library, facts)
             (staging / "mismatch.json.part").write_text(json.dumps(record, indent=2) + "\n")
         publish(staging, out, names)
         os.replace(staging / f"{JUNCTIONS}.part", out / JUNCTIONS)

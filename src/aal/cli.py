@@ -87,20 +87,35 @@ def size_textbook(arguments):
 
 
 def layout(arguments):
-    from .layout import ota5t as drawing
-
-    if arguments.block != "ota5t":
-        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t)")
-    source = Path(arguments.sizing or BUILD / "ota5t" / "sizing.json")
+    blocks = {"ota5t": ("ota5t", "aal size ota5t"), "slope-comparator": ("slope_comparator", "aal size slope-comparator")}
+    if arguments.block not in blocks:
+        raise UsageError(f"unknown block {arguments.block!r} (known: {', '.join(blocks)})")
+    cell, command = blocks[arguments.block]
+    if arguments.stage and arguments.block != "slope-comparator":
+        raise UsageError("--stage goes with slope-comparator only")
+    source = Path(arguments.sizing or BUILD / cell / "sizing.json")
     try:
         sizing = json.loads(source.read_text())
     except FileNotFoundError:
-        raise UsageError(f"{source}: no such file; run 'aal size ota5t' first") from None
+        raise UsageError(f"{source}: no such file; run '{command}' first") from None
     except json.JSONDecodeError as error:
         raise UsageError(f"{source}: not a sizing record ({error})") from None
-    target = Path(arguments.out or BUILD / "gds" / "ota5t.gds")
-    drawing.write(sizing, target)
-    print(f"ota5t: layout written to {target}")
+    target = Path(arguments.out or BUILD / "gds" / f"{cell}.gds")
+    if arguments.block == "ota5t":
+        from .layout import ota5t as drawing
+
+        drawing.write(sizing, target)
+    else:
+        from .layout import rows, slope_comparator as drawing
+
+        stage = Path(arguments.stage or BUILD / "gds" / "ota5t.gds")
+        if not stage.is_file():
+            raise UsageError(f"{stage}: no such file; run 'aal layout ota5t' first, the block places that cell")
+        try:
+            drawing.write(sizing, stage, target)
+        except (drawing.LayoutError, rows.RowError, ValueError) as error:
+            raise UsageError(f"{source}: {error}") from None
+    print(f"{cell}: layout written to {target}")
     return 0
 
 
@@ -123,7 +138,7 @@ def verify(arguments):
 
 
 def characterize(arguments):
-    from . import ngspice
+    from . import mismatch, ngspice
 
     try:
         library = ngspice.kit_library()
@@ -139,10 +154,10 @@ def characterize(arguments):
     command += ["--L", arguments.L, "--corners", arguments.corners, "--temps", arguments.temps]
     if arguments.mismatch is not None:
         command += ["--mismatch", str(arguments.mismatch), "--seed", str(arguments.seed)]
+    pairs = None if arguments.mismatch is None else mismatch.Pairs(devices, lengths, arguments.mismatch, arguments.seed)
     try:
         written = characterisation.characterize(devices, lengths, corners, temperatures, arguments.out,
-                                                jobs=arguments.jobs, command=" ".join(command),
-                                                mismatch=arguments.mismatch, seed=arguments.seed)
+                                                jobs=arguments.jobs, command=" ".join(command), pairs=pairs)
     except ngspice.NgspiceError as error:
         raise UsageError(str(error)) from None
     for path in written:
@@ -175,8 +190,9 @@ def parser():
 
     drawing = commands.add_parser("layout", help="draw a block's layout from its sizing record")
     drawing.add_argument("block")
-    drawing.add_argument("--sizing", help="sizing record (default build/ota5t/sizing.json)")
-    drawing.add_argument("--out", help="GDS file (default build/gds/ota5t.gds)")
+    drawing.add_argument("--sizing", help="sizing record (default build/BLOCK/sizing.json)")
+    drawing.add_argument("--out", help="GDS file (default build/gds/BLOCK.gds)")
+    drawing.add_argument("--stage", help="with slope-comparator: the stage's GDS that it places (default build/gds/ota5t.gds)")
     drawing.set_defaults(run=layout)
 
     checking = commands.add_parser("verify", help="compare the sizer's prediction with simulation at corners and by Monte Carlo")

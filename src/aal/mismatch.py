@@ -248,3 +248,19 @@ def fit(results, library, facts, seed):
                 f"beyond the sampling bound of {entry['bound']:.1%} for {len(areas)} areas of {areas[0]['samples']} pairs")
         record["devices"][device] = entry
     return record
+
+
+class Pairs:
+    """The Monte Carlo step of aal characterize: its decks, the run of one deck and the fit of them all."""
+
+    def __init__(self, devices, lengths, samples, seed):
+        if samples < 3:
+            raise CharacterizeError(f"--mismatch {samples}: at least 3 samples are needed for a sigma")
+        self.seed = seed
+        self.decks = decks(devices, lengths, samples, seed)
+
+    def run(self, deck, library, runs):
+        return run_deck(deck, library, runs)
+
+    def fit(self, results, library, facts):
+        return fit(results, library, facts, self.seed)

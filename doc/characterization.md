@@ -6,7 +6,7 @@
 
 ## Sweeps
 
-Every device and corner is one ngspice process in its own run folder, with `set num_threads=1`, `set ngbehavior=hsa` and `set ng_nomodcheck` in its `.spiceinit`. The process loads the corner's section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` once. The deck holds one single-finger instance per length, all 5 um wide, with source and bulk tied to ground and the gate and drain on two shared sources. Each temperature is set with `option temp` and followed by one nested `dc` sweep, and the run checks that ngspice reports each sweep at its temperature.
+Every device and corner is one ngspice process in its own run folder, with `set num_threads=1`, `set ngbehavior=hsa` and `set ng_nomodcheck` in its `.spiceinit`. The process loads the corner's section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` once. The deck holds one single-finger instance per length, all 5 um wide, with source and bulk tied to ground and the gate and drain on two shared sources. It also holds the four fingers of the junction sweeps (see Junctions). Each temperature is set with `option temp` and followed by one nested `dc` sweep. The junction sweeps follow, again one per temperature in the same order, and the run checks that ngspice reports every sweep at its temperature.
 
 | Axis | Values |
 |---|---|
@@ -70,7 +70,7 @@ For one side of the input pair at 10 uA, gm/ID 18 lies at VSG 0.862 V and 0.0101
 
 ## Junctions
 
-The gm/ID tables hold no junction capacitance, because the sweeps leave ad, as, pd and ps at zero and the model reports the junction as `capbd` apart from `cdd`. Every run of `aal characterize` therefore adds one small ngspice process per device and corner, in the same pool and with its own run folder `runs/junctions_<device>_<corner>`, and writes the drain-junction figures to `junctions.json` beside the tables. The deck holds four fingers of 5 um with gate, source and bulk at ground, drawn at L 1 um when `--L` contains 1 and otherwise at the first length of `--L`. The junction does not depend on L (see the check below). Each temperature is set with `option temp` as in the sweeps, the drain is swept from 0 to 1.8 V of reverse bias in 0.1 V steps, and the model's `capbd` is saved at every point.
+The gm/ID tables hold no junction capacitance, because the sweeps leave ad, as, pd and ps at zero and the model reports the junction as `capbd` apart from `cdd`. Every run of `aal characterize` therefore also sweeps the drain junction, in the deck and ngspice process of each device and corner, and writes the drain-junction figures to `junctions.json` beside the tables. The deck holds four more fingers of 5 um (`xj1` to `xj4`) on a drain node of their own (`dj`), with gate, source and bulk at ground, drawn at L 1 um when `--L` contains 1 and otherwise at the first length of `--L`. The junction does not depend on L (see the check below). The junction fingers stay at 0 V during the gate and drain sweeps. After these, `delete all` clears the save list of the sweeps. Then each temperature is set with `option temp` again, `dj` is swept from 0 to 1.8 V of reverse bias in 0.1 V steps, and the model's `capbd` is saved at every point.
 
 | Finger | ad, as (um2) | pd, ps (um) |
 |---|---|---|
@@ -181,17 +181,21 @@ From L 1.5 um upwards a wanted gm/ID inside the fold has three gate voltages. In
 
 ## Run time
 
-`tools/benchmark_characterize.py` runs the full command without and then with `--mismatch 1000`, and prints the wall time, the bias points per second of the sweeps and the largest resident memory of a single process. On this machine with 2 workers (8 cores shared with other work) it printed the figures below. Two runs of the document's command took 142 s and 154 s.
+`tools/benchmark_characterize.py` runs the full command without and then with `--mismatch 1000`. For each run it prints the wall time and the CPU time, which is the user and system time of `aal` and all its ngspice processes. It also prints the bias points per second of the sweeps and the largest resident memory of a single process. With `--reference FOLDER` it compares every table file that it wrote with the file of the same name in FOLDER and prints the largest relative difference per file. The table below comes from the run below, made on the working tree that moved the junction fingers into the sweep deck, before that change was committed. The machine has 8 cores shared with other work, and the run was given 2 of them.
 
-| Step | Wall time | Notes |
-|---|---|---|
-| sweeps, 6 runs | 28.7 s | 951336 bias points, 33093 points/s |
-| mismatch, 32 decks of 250 pairs | 111.6 s | the whole command less the sweeps |
-| whole command | 140.4 s | largest process 434 MB |
+    taskset -c 4,5 .venv/bin/python tools/benchmark_characterize.py --out /tmp/tables_after --reference /tmp/tables_before
 
-The archives take about 16 MB each, 95 MB for the full command.
+| Step | Wall time | CPU time | Notes |
+|---|---|---|---|
+| sweeps and junctions, 6 runs | 23.5 s | 46.9 s | 951336 bias points, 40433 points/s |
+| mismatch, 32 decks of 250 pairs | 76.7 s | 150.8 s | the whole command less the sweeps |
+| whole command | 100.3 s | 197.7 s | largest process 434 MB |
 
-The figures in the table above predate the junction runs. These add six ngspice processes to the full command, one per device and corner, and most of their time goes into loading the model library. Called through `aal.characterize.junctions` from a scratch script in a pool of 2 workers, the six junction runs alone took 13.7 s and 15.9 s, and the six sweeps alone took 20.9 s and 23.7 s. Two runs of `aal characterize --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125 --out /tmp/jtables --jobs 2`, with the junction runs, took 39.2 s and 45.2 s.
+A second run gave 44.3 s CPU for the sweeps and junctions. Before the change, at commit cbf911a, each junction was a second ngspice process per device and corner. The same benchmark, run against the package of that commit, gave 59.7 s and 59.1 s CPU for the sweeps and junctions, and 31.4 s and 29.9 s wall. The model load takes nearly all the time of a junction deck, which is why merging the decks saves CPU time. In a separate measurement, the decks left in `runs/` by these benchmarks were run again with `ngspice -b`, one after another on one core. The six former sweep decks took 34.6 s CPU, the six former junction decks 23.4 s, and the six merged decks 41.2 s. Merging thus saves 3.9 s per device and corner, and the four junction fingers cost 1.1 s of it back, because they are evaluated at every point of the gate and drain sweeps although they stay at 0 V.
+
+`/tmp/tables_before` was a copy of `build/tables` as written by `make tables` at commit cbf911a, and the benchmark of cbf911a reproduces it bit for bit. Against it, `junctions.json` and `mismatch.json` of the merged decks are the same bit for bit, and so are the sidecars apart from `archive_sha256`. The archives differ in the last digits, because the junction fingers enlarge the circuit matrix of the gate and drain sweeps and change the rounding of the solver. The largest relative difference is 1 in `id` of every archive. It lies at VDS = 0, where the drain current is a numerical zero below 4e-19 A. Over the rest of the grid, `id`, `id_w` and `gm_id` agree within a relative 2.2e-7 and every other array within 5.3e-10.
+
+The archives take about 18 MB each, 109 MB for the full command.
 
 ## Errors
 
@@ -206,4 +210,4 @@ Every error ends the command with exit status 2 and a message on stderr that nam
 | ngspice error line | `.../runs/pfet_01v8_tt/pfet_01v8_tt.sp: ngspice error: ... could not find a valid modelname ...` |
 | too few mismatch samples | `--mismatch 2: at least 3 samples are needed for a sigma` |
 | fit outside the bound | `pfet_01v8: fitted AVT ... lies ... from the kit's ..., beyond the sampling bound ...` |
-| junction figures that disagree | `.../runs/junctions_pfet_01v8_tt/junctions_pfet_01v8_tt.sp: the finger without ad, as, pd and ps holds ... F at ... V reverse, and the gate edge of the drawn fingers gives ... F (... apart)` |
+| junction figures that disagree | `.../runs/pfet_01v8_tt/pfet_01v8_tt.sp: the finger without ad, as, pd and ps holds ... F at ... V reverse, and the gate edge of the drawn fingers gives ... F (... apart)` |
