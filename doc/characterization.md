@@ -181,7 +181,7 @@ From L 1.5 um upwards a wanted gm/ID inside the fold has three gate voltages. In
 
 ## Run time
 
-`tools/benchmark_characterize.py` runs the full command without and then with `--mismatch 1000`. For each run it prints the wall time and the CPU time, which is the user and system time of `aal` and all its ngspice processes. It also prints the bias points per second of the sweeps and the largest resident memory of a single process. With `--reference FOLDER` it compares every table file that it wrote with the file of the same name in FOLDER and prints the largest relative difference per file. The table below comes from the run below, made on the working tree that moved the junction fingers into the sweep deck, before that change was committed. The machine has 8 cores shared with other work, and the run was given 2 of them.
+`tools/benchmark_characterize.py` runs the full command without and then with `--mismatch 1000`. For each run it prints the wall time and the CPU time, which is the user and system time of `aal` and all its ngspice processes. It also prints the bias points per second of the sweeps and the largest resident memory of a single process. With `--reference FOLDER` it compares every table file that it wrote with the file of the same name in FOLDER and prints the largest relative difference per file. The table below comes from the run below, made on the tree of commit cd9be44. The machine has 8 cores shared with other work, and the run was given 2 of them.
 
     taskset -c 4,5 .venv/bin/python tools/benchmark_characterize.py --out /tmp/tables_after --reference /tmp/tables_before
 
