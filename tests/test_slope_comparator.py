@@ -1,11 +1,12 @@
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from aal import ngspice, slope_comparator
+from aal import counter, ngspice, ota5t, slope_comparator
 from aal.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +16,7 @@ def project(folder, old=None, new=None):
     """The two specifications, the wiring and both limits files in a folder, the stage's lengths cut to the first cut's."""
     (folder / "specs").mkdir(parents=True, exist_ok=True)
     (folder / "signoff").mkdir(exist_ok=True)
-    for name in ("ota5t.limits.toml", "slope_comparator.limits.toml"):
+    for name in ("ota5t.limits.toml", "slope_comparator.limits.toml", "slope_comparator.toml"):
         shutil.copy(ROOT / "signoff" / name, folder / "signoff" / name)
     shutil.copy(ROOT / "specs" / "ota5t_wiring.toml", folder / "specs" / "ota5t_wiring.toml")
     stage = (ROOT / "specs" / "slope_preamp.toml").read_text()
@@ -41,6 +42,13 @@ def size(spec, tables, out):
     ("mirror_ratio = 8", 'mirror_ratio = "eight"', "ramp.mirror_ratio: must be a whole number"),
     ("resistor_w = 0.35", "resistor_w = 0.69", "ramp.resistor_w: the kit's res_xhigh_po subcircuit used here is 0.35 um wide"),
     ('limits = "../signoff/slope_comparator.limits.toml"', 'limits = "../signoff/nokit.limits.toml"', "limits: no such file"),
+    ('configuration = "../signoff/slope_comparator.toml"', 'configuration = "../signoff/nokit.toml"',
+     "configuration: no such file"),
+    ("stop_ratio = 2.0\n", "", "converter.stop_ratio: missing"),
+    ("stop_ratio = 2.0", 'stop_ratio = "1.5x"', "converter.stop_ratio: must be a positive number"),
+    ("stop_ratio = 2.0", "stop_ratio = 1.0", "converter.stop_ratio: must be more than 1"),
+    ("reset_us = 4.0", "reset_us = 1.99", "converter.reset_us: the converter holds reset at least 2 us after en rises"),
+    ("reset_us = 4.0", 'reset_us = "long"', "converter.reset_us: must be a positive number"),
 ])
 def test_a_bad_specification_names_the_file_and_key(tmp_path, capsys, old, new, words):
     spec = project(tmp_path, old, new)
@@ -48,6 +56,44 @@ def test_a_bad_specification_names_the_file_and_key(tmp_path, capsys, old, new, 
     error = capsys.readouterr().err
     assert f"{spec}: " in error and words in error
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("old, new", [("reset_us = 4.0", "reset_us = 2.0"), ("stop_ratio = 2.0", "stop_ratio = 1.01")])
+def test_reset_and_stop_ratio_just_inside_their_limits_are_read(tmp_path, old, new):
+    spec = slope_comparator.read_spec(project(tmp_path, old, new))
+    assert spec["converter"]["reset_us"] >= 2.0 and spec["converter"]["stop_ratio"] > 1
+
+
+def test_the_configuration_adds_its_corners_to_the_locked_ones(tmp_path):
+    spec = slope_comparator.read_spec(project(tmp_path))
+    names = [corner["name"] for corner in spec["corners"]]
+    assert names[:7] == ["tt", "ss_hot", "ff_cold", "ss_hot_rc_low", "ff_cold_rc_high", "ff_cold_rc_low", "ss_hot_rc_high"]
+    cold = {corner["name"]: corner for corner in spec["corners"][7:]}
+    assert cold == {"ss_cold_rc_high": {"name": "ss_cold_rc_high", "process": "ss", "vdd": 1.8, "temp": -40.0, "res": "high",
+                                        "cap": "high"},
+                    "tt_cold": {"name": "tt_cold", "process": "tt", "vdd": 1.8, "temp": -40.0}}
+
+
+@pytest.mark.parametrize("corner, words", [
+    ('name = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27', "corner[2].name: tt is already a corner"),
+    ('name = "cold"\nprocess = "ss"\nvdd = 1.8', "corner[2].temp: missing or of the wrong type"),
+    ('name = "cold"\nprocess = "ss"\nvdd = "low"\ntemp = -40', "corner[2].vdd: missing or of the wrong type"),
+])
+def test_a_bad_corner_of_the_configuration_names_the_file(tmp_path, capsys, corner, words):
+    spec = project(tmp_path)
+    configuration = tmp_path / "signoff" / "slope_comparator.toml"
+    configuration.write_text(configuration.read_text() + f"\n[[corner]]\n{corner}\n")
+    assert size(spec, tmp_path, tmp_path / "out") == 2
+    error = capsys.readouterr().err
+    assert f"{configuration}: {words}" in error
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_garbled_configuration_is_refused(tmp_path, capsys):
+    spec = project(tmp_path)
+    (tmp_path / "signoff" / "slope_comparator.toml").write_text("[[corner]\nname = \n")
+    assert size(spec, tmp_path, tmp_path / "out") == 2
+    assert "slope_comparator.toml: not a TOML file" in capsys.readouterr().err
 
 
 def test_options_of_another_sizing_are_refused(capsys):
@@ -92,9 +138,43 @@ def test_the_conversion_bench_prints_the_trip_of_every_code(sized):
     deck = (sized / "benches" / "conversion.sp").read_text()
     for code in (1, 3, 128, 253):
         assert re.search(rf"(?m)^print t_code{code}$", deck)
-    assert "vrst rst 0 pulse({vdd} 0 2.3u " in deck
+    assert deck.startswith("* slope_comparator trip times at codes 1, 3, 128, 253 after a 4 us reset\n")
+    assert "vrst rst 0 pulse({vdd} 0 4.1u " in deck
     record = json.loads((sized / "sizing.json").read_text())
-    assert record["ramp"]["resistor_l_um"] > 0 and len(record["corners"]) == 7
+    assert record["ramp"]["resistor_l_um"] > 0 and len(record["corners"]) == 9
+    assert all(20 < corner["supply_ua"] < 26 for corner in record["corners"].values())
+
+
+def test_each_run_stops_at_its_trip_or_at_its_own_bound(sized):
+    deck = (sized / "benches" / "conversion.sp").read_text()
+    record = json.loads((sized / "sizing.json").read_text())
+    converter = slope_comparator.read_spec(ROOT / "specs" / "slope_comparator.toml")["converter"]
+    release, ratio, pedestal = converter["reset_us"] + 0.1, converter["stop_ratio"], converter["pedestal_mv"] * 1e-3
+    slowest = min(corner["slope_v_per_ms"] for corner in record["corners"].values()) * 1e3
+    runs = re.findall(r"(?m)^alter vvin dc=\S+\nsave v\(rst\) v\(trip\)\nstop when v\(trip\) < 0\.9\ntran 4n (\S+)u 0 4n\n"
+                      r"(?:.*\n){4}delete all$", deck)
+    assert len(runs) == 4
+    bounds = [float(value) for value in runs]
+    assert bounds == sorted(bounds)
+    for code, bound in zip((1, 3, 128, 253), bounds):
+        assert bound == pytest.approx(release + ratio * (pedestal + code * 250e-3 / 256) / slowest * 1e6, abs=0.006)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_bounds_follow_the_slowest_corner_in_either_order(sized, tmp_path, order):
+    record = json.loads((sized / "sizing.json").read_text())
+    spec = slope_comparator.read_spec(project(tmp_path / "p"))
+    stage = record["stage"]
+    devices = {name: {key: device[key] for key in ("kind", "w", "l", "fingers")} for name, device in stage["devices"].items()}
+    stage_sizes = ota5t.sizes_from(stage["source"], stage["stage"], devices)
+    corners = dict(list({"fast": {"slope_v_per_ms": 20.0}, "slow": {"slope_v_per_ms": 10.0}}.items())[::order])
+    slope_comparator.write_views(spec, stage_sizes, record["ramp"], corners, {}, tmp_path / "views")
+    deck = (tmp_path / "views" / "benches" / "conversion.sp").read_text()
+    bounds = [float(value) for value in re.findall(r"(?m)^tran 4n (\S+)u 0 4n$", deck)]
+    converter = spec["converter"]
+    release, ratio, pedestal = converter["reset_us"] + 0.1, converter["stop_ratio"], converter["pedestal_mv"] * 1e-3
+    assert bounds == [pytest.approx(release + ratio * (pedestal + code * 250e-3 / 256) / 10.0 * 1e3, abs=0.006)
+                      for code in (1, 3, 128, 253)]
 
 
 def deck_at_tt(sized, body):
@@ -130,3 +210,48 @@ print slope_v_per_ms
     output = ngspice.run(deck_at_tt(sized, body), tmp_path / "slope", "slope.sp")
     simulated = float(re.search(r"^slope_v_per_ms\s*=\s*(\S+)", output, re.M).group(1))
     assert record["corners"]["tt"]["slope_v_per_ms"] == pytest.approx(simulated, rel=0.05)
+
+
+# the stand-in ties ibias down because a floating node under KLU gave a wrong operating point and no error
+STAND_IN = """.subckt slope_comparator vdd vss vin vref ibias en rst trip
+.model reset sw vt=0.9 vh=0.05 ron=100 roff=1e12
+sreset ramp vin rst vss reset
+iramp vss ramp {current}
+cramp ramp vss 1p
+rbias ibias vss 1meg
+btrip trip vss v = v(vdd) / 2 * (1 - tanh(2000 * (v(ramp) - v(vref))))
+.ends slope_comparator
+"""
+
+
+def stand_in_run(sized, folder, current, stop=True):
+    """The conversion bench around a stand-in comparator whose ramp rises at current / 1 pF from the input."""
+    bench = (sized / "benches" / "conversion.sp").read_text()
+    if not stop:
+        bench = bench.replace("stop when v(trip) < 0.9\n", "")
+    title, body = bench.split("\n", 1)
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    (folder / "conversion.sp").write_text(f"{title}\n.param vdd=1.8\n{STAND_IN.replace('{current}', current)}{body}")
+    done = subprocess.run([ngspice.executable(), "-b", "conversion.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=300)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return done.stdout + done.stderr
+
+
+def test_a_stopped_run_gives_the_trip_times_of_a_whole_run(sized, tmp_path):
+    stopped = stand_in_run(sized, tmp_path / "stopped", "20n")
+    assert stopped.count("condition met: stop") == 4
+    trips = counter.read_trips(stopped)
+    whole = counter.read_trips(stand_in_run(sized, tmp_path / "whole", "20n", stop=False))
+    for code in (1, 3, 128, 253):
+        assert trips[code] == pytest.approx(code * 250e-3 / 256 / 20e-3 * 1e-6, rel=2e-3, abs=4e-9)
+        assert trips[code] == pytest.approx(whole[code], rel=1e-9)
+
+
+def test_a_run_that_never_trips_fails(sized, tmp_path, capsys):
+    output = stand_in_run(sized, tmp_path / "flat", "0")
+    assert "condition met" not in output and not re.search(r"(?m)^t_code", output)
+    assert len(re.findall(r"(?m)^\s*meas tran trip\d+ .* failed!$", output)) == 4
+    assert counter.main([str(tmp_path / "flat" / "run.log")]) == 1
+    assert "no trip time at code 1; the comparator did not trip" in capsys.readouterr().err

@@ -77,6 +77,17 @@ def test_resistor_bodies_add_up_to_the_sized_length(built, record):
     assert len({body.height for body in bodies}) == 1
 
 
+@pytest.mark.parametrize("length, segment", [(152.07, 25.345), (0.03 * 5069, 25.345), (0.03, 0.005)])
+def test_netlist_writer_splits_the_resistor_into_equal_bodies_on_the_grid(length, segment):
+    assert slope_comparator.resistor_segment_um(length) == pytest.approx(segment, abs=1e-9)
+
+
+@pytest.mark.parametrize("length", [152.08, 152.075, 152.0701])
+def test_netlist_writer_refuses_a_resistor_that_is_no_whole_number_of_bodies(length):
+    with pytest.raises(slope_comparator.SlopeError, match="no whole number of 6 bodies"):
+        slope_comparator.resistor_segment_um(length)
+
+
 def test_resistor_off_the_grid_is_refused(record, tmp_path):
     other = copy.deepcopy(record)
     other["ramp"]["resistor_l_um"] = 152.071

@@ -32,6 +32,7 @@ TAIL_UNIT = {"w": 2.0, "l": 2.0}
 SWITCH_UNIT = {"w": 1.0, "l": 0.15}
 SMALL = {"w": 0.42, "l": 0.15}
 PASS = {"w": 4.0, "l": 1.0}
+RESISTOR_SEGMENTS = 6
 
 
 class SlopeError(ValueError):
@@ -40,11 +41,13 @@ class SlopeError(ValueError):
 
 SCHEMA = {
     "limits": str,
+    "configuration": str,
     "stage": str,
     "converter": {"clock_mhz": float, "codes": int, "full_scale_mv": float, "vref": float, "span_counts": float,
-                  "pedestal_mv": float, "reset_us": float},
+                  "pedestal_mv": float, "reset_us": float, "stop_ratio": float},
     "ramp": {"cap_side_um": float, "cap_units": int, "mirror_ratio": int, "resistor_w": float},
 }
+LEAST_RESET_US = 2.0
 
 
 def read_spec(path):
@@ -52,12 +55,39 @@ def read_spec(path):
     spec = sizing.check_table(path, "", ota5t.read_toml(path, SlopeError), SCHEMA)
     if spec["ramp"]["resistor_w"] != 0.35:
         raise SlopeError(f"{path}: ramp.resistor_w: the kit's res_xhigh_po subcircuit used here is 0.35 um wide, not {spec['ramp']['resistor_w']:g}")
+    converter = spec["converter"]
+    if converter["reset_us"] < LEAST_RESET_US:
+        raise SlopeError(f"{path}: converter.reset_us: the converter holds reset at least {LEAST_RESET_US:g} us after en rises, "
+                         f"not {converter['reset_us']:g}")
+    if converter["stop_ratio"] <= 1:
+        raise SlopeError(f"{path}: converter.stop_ratio: must be more than 1, or the bench ends a run before its predicted trip, "
+                         f"not {converter['stop_ratio']:g}")
     spec["limits_path"] = (path.parent / spec["limits"]).resolve()
+    spec["configuration_path"] = (path.parent / spec["configuration"]).resolve()
     spec["stage_path"] = path.parent / spec["stage"]
     spec["source"] = str(path)
-    if not spec["limits_path"].is_file():
-        raise SlopeError(f"{path}: limits: no such file {spec['limits_path']}")
+    for key in ("limits", "configuration"):
+        if not spec[f"{key}_path"].is_file():
+            raise SlopeError(f"{path}: {key}: no such file {spec[f'{key}_path']}")
     spec["corners"], spec["rows"] = sizing.read_limits(spec["limits_path"], path)
+
+    # corners that the sign-off configuration adds to the locked ones
+    where = spec["configuration_path"]
+    added = ota5t.read_toml(where, SlopeError).get("corner", [])
+    if not isinstance(added, list):
+        raise SlopeError(f"{where}: corner: must be a list of [[corner]] tables")
+    names = {corner["name"] for corner in spec["corners"]}
+    for index, corner in enumerate(added):
+        if not isinstance(corner, dict):
+            raise SlopeError(f"{where}: corner[{index}]: must be a table")
+        for key, kind in (("name", str), ("process", str), ("vdd", (int, float)), ("temp", (int, float))):
+            if not isinstance(corner.get(key), kind) or isinstance(corner.get(key), bool):
+                raise SlopeError(f"{where}: corner[{index}].{key}: missing or of the wrong type")
+        if corner["name"] in names:
+            raise SlopeError(f"{where}: corner[{index}].name: {corner['name']} is already a corner")
+        names.add(corner["name"])
+        spec["corners"].append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]),
+                                "temp": float(corner["temp"])} | {key: corner[key] for key in ("res", "cap") if key in corner})
     return spec
 
 
@@ -120,7 +150,9 @@ def size_ramp(spec, kit, folder):
     for _ in range(20):
         reference *= current / mirror_current(p, tt["temp"], reference, ramp["mirror_ratio"], middle)
     resistance = converter["vref"] / reference
-    length = round(math.floor(resistance / r_square * 0.35 / MIM_UM + 0.5) * MIM_UM, 2)
+    # whole bodies of equal length on the kit's 5 nm grid
+    step = RESISTOR_SEGMENTS * 0.005
+    length = round(math.floor(resistance / r_square * 0.35 / step + 0.5) * step, 3)
     design = {"ramp_cap_f": ramp_cap, "cap_unit_f": c_unit, "kick_side_um": kick_side, "slope_v_per_s": slope,
               "ramp_a": current, "reference_a": reference, "resistor_l_um": length, "r_square_ohm": r_square}
 
@@ -141,60 +173,94 @@ def size_ramp(spec, kit, folder):
     return design, corners
 
 
-def supply(spec, stage_prediction, design, corner_name, iref_ua):
-    """Enabled supply with the ramp in reset: the stage, the buffer's and regulator's tails, the reference and the ramp."""
-    corner = next(c for c in spec["corners"] if c["name"] == corner_name)
-    stage = next((c for c in stage_prediction["corners"].values()
-                  if c["process"] == corner["process"] and c["temp"] == corner["temp"]), None)
-    if stage is None:
-        return None
+def supply(stage_spec, kit, stage_devices, design, corner):
+    """Enabled supply with the ramp in reset: the stage at its operating point at the corner, the buffer's and
+    regulator's tails, the reference and the ramp."""
+    point = sizing.operating_point(stage_spec, kit, stage_devices, corner)
     units = sum(amplifier["tail_units"] for amplifier in AMPLIFIERS.values())
-    return stage["figures"]["supply.idd_ua"] + units * iref_ua + (design["reference_a"] + design["ramp_a"]) * 1e6
+    return (point["itail"] + point["iref"] + units * point["iref"] + design["reference_a"] + design["ramp_a"]) * 1e6
 
 
 # views
 
-def amplifier_lines(name):
-    sizes = AMPLIFIERS[name]
-    lines = []
+FET = {"p": "sky130_fd_pr__pfet_01v8", "n": "sky130_fd_pr__nfet_01v8"}
+
+
+def amplifier_devices(sizes):
+    """The devices of a five-transistor amplifier as (name, kind, drain, gate, source, bulk, w, l), one per finger."""
+    found = []
     for side, drain, gate in (("1", "m", "inp"), ("2", "out", "inn")):
-        lines += [f"xm{side}_{index} {drain} {gate} t t sky130_fd_pr__pfet_01v8 w={sizes['pair_w']:g} l={sizes['pair_l']:g}"
+        found += [(f"m{side}_{index}", "p", drain, gate, "t", "t", sizes["pair_w"], sizes["pair_l"])
                   for index in range(sizes["pair_fingers"])]
-    lines += [f"xm3 m m vss vss sky130_fd_pr__nfet_01v8 w={sizes['load_w']:g} l={sizes['load_l']:g}",
-              f"xm4 out m vss vss sky130_fd_pr__nfet_01v8 w={sizes['load_w']:g} l={sizes['load_l']:g}"]
-    lines += [f"xm5_{index} t ibias s vdd sky130_fd_pr__pfet_01v8 w={TAIL_UNIT['w']:g} l={TAIL_UNIT['l']:g}"
+    found += [("m3", "n", "m", "m", "vss", "vss", sizes["load_w"], sizes["load_l"]),
+              ("m4", "n", "out", "m", "vss", "vss", sizes["load_w"], sizes["load_l"])]
+    found += [(f"m5_{index}", "p", "t", "ibias", "s", "vdd", TAIL_UNIT["w"], TAIL_UNIT["l"])
               for index in range(sizes["tail_units"])]
-    lines += [f"xmen_{index} s en_b vdd vdd sky130_fd_pr__pfet_01v8 w={SWITCH_UNIT['w']:g} l={SWITCH_UNIT['l']:g}"
+    found += [(f"men_{index}", "p", "s", "en_b", "vdd", "vdd", SWITCH_UNIT["w"], SWITCH_UNIT["l"])
               for index in range(sizes["tail_units"])]
-    return lines
+    return found
+
+
+def block_devices(mirror_ratio):
+    """The block's own transistors by group, as (name, kind, drain, gate, source, bulk, w, l)."""
+    small, wide = (SMALL["w"], SMALL["l"]), (2 * SMALL["w"], SMALL["l"])
+    unit = (TAIL_UNIT["w"], TAIL_UNIT["l"])
+    return {
+        "enable inverter": [("mip", "p", "en_b", "en", "vdd", "vdd", *wide), ("min", "n", "en_b", "en", "vss", "vss", *small)],
+        "ramp reference: vref across res_xhigh_po, regulated": [
+            ("mpass", "n", "rg", "rgate", "rx", "vss", PASS["w"], PASS["l"]),
+            ("mrs", "n", "rn", "en", "vss", "vss", 1.0, 0.5),
+            ("mgd", "n", "rgate", "en_b", "vss", "vss", *small),
+            ("mrp", "p", "rg", "en", "vdd", "vdd", *small)]
+            + [(f"mrr_{index}", "p", "rg", "rg", "vdd", "vdd", *unit) for index in range(mirror_ratio)],
+        "ramp mirror and reset": [("mro", "p", "ramp", "rg", "vdd", "vdd", *unit),
+                                  ("msw", "n", "ramp", "rst", "vin", "vss", 1.0, 0.15)],
+        "output held low in reset, and the inverter": [
+            ("mcr", "n", "out", "rst", "vss", "vss", *small), ("mtp", "p", "trip", "out", "vdd", "vdd", *wide),
+            ("mtn", "n", "trip", "out", "vss", "vss", *small)],
+    }
+
+
+def layout_record(spec):
+    """What aal layout slope-comparator reads beside the stage's and the ramp's sizes."""
+    ramp = spec["ramp"]
+    return {"amplifiers": AMPLIFIERS, "mirror_ratio": ramp["mirror_ratio"], "cap_units": ramp["cap_units"],
+            "cap_side_um": ramp["cap_side_um"], "resistor_segments": RESISTOR_SEGMENTS}
+
+
+def resistor_segment_um(length_um, segments=RESISTOR_SEGMENTS):
+    """One of the equal straight bodies whose series sum is the sized resistor, on the kit's 5 nm grid."""
+    steps = length_um / 0.005
+    if abs(steps - round(steps)) > 1e-6 or round(steps) % segments:
+        raise SlopeError(f"res_xhigh_po of {length_um:g} um is no whole number of {segments} bodies on the 5 nm grid")
+    return round(length_um / segments, 4)
+
+
+def fet_line(device, prefix="x"):
+    name, kind, drain, gate, source, bulk, w, l = device
+    return f"{prefix}{name} {drain} {gate} {source} {bulk} {FET[kind]} w={w:g} l={l:g}"
+
+
+def amplifier_lines(name):
+    return [fet_line(device) for device in amplifier_devices(AMPLIFIERS[name])]
 
 
 def block_lines(spec, design):
     ramp = spec["ramp"]
     side = ramp["cap_side_um"]
-    reference_units = [f"xmrr_{index} rg rg vdd vdd sky130_fd_pr__pfet_01v8 w={TAIL_UNIT['w']:g} l={TAIL_UNIT['l']:g}"
-                       for index in range(ramp["mirror_ratio"])]
-    return {
-        "stage and buffer": ["xstage vdd vss bout vref out ibias en ota5t", "xbuf vdd vss ramp bout bout ibias en_b rampbuf"],
-        "enable inverter": [f"xmip en_b en vdd vdd sky130_fd_pr__pfet_01v8 w={2 * SMALL['w']:g} l={SMALL['l']:g}",
-                            f"xmin en_b en vss vss sky130_fd_pr__nfet_01v8 w={SMALL['w']:g} l={SMALL['l']:g}"],
-        "ramp reference: vref across res_xhigh_po, regulated": [
-            "xreg vdd vss vref rx rgate ibias en_b regota",
-            f"xmpass rg rgate rx vss sky130_fd_pr__nfet_01v8 w={PASS['w']:g} l={PASS['l']:g}",
-            f"xrr rx rn vss sky130_fd_pr__res_xhigh_po_0p35 l={design['resistor_l_um']:g}",
-            f"xmrs rn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5",
-            f"xmgd rgate en_b vss vss sky130_fd_pr__nfet_01v8 w={SMALL['w']:g} l={SMALL['l']:g}",
-            f"xmrp rg en vdd vdd sky130_fd_pr__pfet_01v8 w={SMALL['w']:g} l={SMALL['l']:g}"] + reference_units,
-        "ramp mirror, capacitor, pedestal and reset": [
-            f"xmro ramp rg vdd vdd sky130_fd_pr__pfet_01v8 w={TAIL_UNIT['w']:g} l={TAIL_UNIT['l']:g}"]
-            + [f"xcr_{index} ramp vss sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}" for index in range(ramp["cap_units"])]
-            + [f"xck ramp rst sky130_fd_pr__cap_mim_m3_1 w={design['kick_side_um']:g} l={design['kick_side_um']:g}",
-               f"xmsw ramp rst vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15"],
-        "output held low in reset, and the inverter": [
-            f"xmcr out rst vss vss sky130_fd_pr__nfet_01v8 w={SMALL['w']:g} l={SMALL['l']:g}",
-            f"xmtp trip out vdd vdd sky130_fd_pr__pfet_01v8 w={2 * SMALL['w']:g} l={SMALL['l']:g}",
-            f"xmtn trip out vss vss sky130_fd_pr__nfet_01v8 w={SMALL['w']:g} l={SMALL['l']:g}"],
-    }
+    groups = {label: [fet_line(device) for device in devices]
+              for label, devices in block_devices(ramp["mirror_ratio"]).items()}
+    groups = {"stage and buffer": ["xstage vdd vss bout vref out ibias en ota5t", "xbuf vdd vss ramp bout bout ibias en_b rampbuf",
+                                   "xreg vdd vss vref rx rgate ibias en_b regota"]} | groups
+    segment = resistor_segment_um(design["resistor_l_um"])
+    nodes = ["rx"] + [f"rr{index}" for index in range(1, RESISTOR_SEGMENTS)] + ["rn"]
+    groups["ramp reference: vref across res_xhigh_po, regulated"] += [
+        f"xrr_{index} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_xhigh_po_0p35 l={segment:g}"
+        for index in range(RESISTOR_SEGMENTS)]
+    groups["ramp mirror and reset"] += (
+        [f"xcr_{index} ramp vss sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}" for index in range(ramp["cap_units"])]
+        + [f"xck ramp rst sky130_fd_pr__cap_mim_m3_1 w={design['kick_side_um']:g} l={design['kick_side_um']:g}"])
+    return groups
 
 
 def write_views(spec, stage_sizes, design, corners, record, folder):
@@ -207,12 +273,14 @@ def write_views(spec, stage_sizes, design, corners, record, folder):
         source=Path(spec["source"]).name, stage=stage_netlist,
         amplifiers={name: amplifier_lines(name) for name in AMPLIFIERS}, groups=block_lines(spec, design))
     release = converter["reset_us"] + 0.1
-    settle = (converter["pedestal_mv"] * 1e-3 + 253 * lsb) / min(c["slope_v_per_ms"] for c in corners.values()) * 1e3
-    stop = release + max(20.0, 1.25 * settle)
-    inputs = [{"code": code, "vin": f"{converter['vref'] - code * lsb:.7f}"} for code in CODES]
+    slowest = min(c["slope_v_per_ms"] for c in corners.values()) * 1e3
+    inputs = []
+    for code in CODES:
+        bound = converter["stop_ratio"] * (converter["pedestal_mv"] * 1e-3 + code * lsb) / slowest * 1e6
+        inputs.append({"code": code, "vin": f"{converter['vref'] - code * lsb:.7f}", "stop_us": f"{release + bound:.2f}"})
     benches = {name: environment.get_template(f"slope_{name}.sp.j2").render(
-        vref=converter["vref"], release_us=f"{release:g}", stop_us=f"{stop:.0f}", inputs=inputs,
-        reset_us=converter["reset_us"]) for name in BENCHES}
+        vref=converter["vref"], release_us=f"{release:g}", inputs=inputs, reset_us=f"{converter['reset_us']:g}")
+        for name in BENCHES}
     pins = "# name direction side\n" + "".join(f"{name} {direction} {side}\n" for name, direction, side in PINS)
     files = {f"{CELL}.spice": netlist, f"{CELL}.pins": pins, "sizing.json": json.dumps(record, indent=1) + "\n"}
     files |= {f"benches/{name}.sp": text for name, text in benches.items()}
@@ -223,19 +291,19 @@ def size(spec_path, tables_folder, out):
     spec = read_spec(spec_path)
     stage_spec = sizing.read_spec(spec["stage_path"])
     kit = sizing.load_kit(stage_spec, tables_folder)
-    candidates, chosen = sizing.search(stage_spec, kit)
+    _, chosen = sizing.search(stage_spec, kit)
     stage_sizes = sizing.stage_sizes(stage_spec, chosen)
-    stage_prediction = sizing.prediction_record(stage_spec, kit, candidates, chosen)
+    stage_devices = sizing.device_set(stage_spec, chosen)
     runs = Path(out).parent / f".{Path(out).name}-runs"
     try:
         design, corners = size_ramp(spec, kit, runs)
+        for corner in spec["corners"]:
+            corners[corner["name"]]["supply_ua"] = supply(stage_spec, kit, stage_devices, design, corner)
     except (ngspice.NgspiceError, tables.TableError) as error:
         raise sizing.SizingError(str(error)) from None
-    for name in corners:
-        corners[name]["supply_ua"] = supply(spec, stage_prediction, design, name, stage_spec["stage"]["iref_ua"])
     print(report(spec, stage_spec, chosen, design, corners))
     record = {"generator": "aal size slope-comparator", "spec": spec["source"], "cell": CELL, "ports": list(PORTS),
-              "stage": ota5t.sizing_record(stage_sizes), "ramp": design, "corners": corners}
+              "stage": ota5t.sizing_record(stage_sizes), "ramp": design, "corners": corners} | layout_record(spec)
     return write_views(spec, stage_sizes, design, corners, record, out)
 
 
@@ -250,7 +318,6 @@ def report(spec, stage_spec, chosen, design, corners):
              "predicted at each corner",
              "  corner              slope (V/ms)  span (counts)  code 253 (counts)  supply (uA)"]
     for name, values in corners.items():
-        supply_text = f"{values['supply_ua']:.2f}" if values["supply_ua"] is not None else "no stage prediction"
         lines.append(f"  {name:18}  {values['slope_v_per_ms']:12.3f}  {values['span_counts']:13.1f}  "
-                     f"{values['count_full']:17.1f}  {supply_text:>11}")
+                     f"{values['count_full']:17.1f}  {values['supply_ua']:11.2f}")
     return "\n".join(lines)

@@ -11,7 +11,7 @@
 | `vref` | input | 0.55 V from outside the block; the stage's inverting input and the ramp reference |
 | `ibias` | input | 1 uA drawn out of the pin by the bias generator, as for the stage |
 | `en` | input | high enables every branch |
-| `rst` | input | high resets the ramp capacitor to `vin` and holds the stage's output low |
+| `rst` | input | high resets the ramp capacitor to `vin` and holds the stage's output low; it must stay high for 4 us after `en` rises |
 | `trip` | output | falls when the ramp passes `vref` |
 
 ## Circuit
@@ -32,13 +32,40 @@ While `en` is low, the stage powers down as signed, the buffer's and the regulat
 
 ## Sizing
 
-`aal size slope-comparator` sizes the stage through the same path as `aal size ota5t --spec` and writes its subcircuit unchanged into the block's netlist. It then measures the kit's `res_xhigh_po` per square and one MIM unit at every corner of `signoff/slope_comparator.limits.toml` with one small ngspice run each, chooses the capacitor (two units), the pedestal capacitor for 20 mV, the ramp current for the nominal span of 330 counts, the reference current through the 1:8 mirror (the ramp unit's current is read from the pfet table at its own VSD), and the resistor's length for 0.55 V. It prints the predicted slope, span, full-scale count (ramp alone, without the comparator's delay) and supply current at each corner, and writes the netlist, the benches, the pin list and `sizing.json`. The supply current is the stage's prediction at the same process and temperature, three tail units at 1 uA, the reference and the ramp.
+`aal size slope-comparator` sizes the stage through the same path as `aal size ota5t --spec` and writes its subcircuit unchanged into the block's netlist. Its corners are the locked ones of `signoff/slope_comparator.limits.toml` followed by those that the sign-off configuration `signoff/slope_comparator.toml` adds (the key `configuration` of the specification), so that the prediction and the bench's bounds cover every corner that sign-off runs. A corner given in both files, or one without a name, process, supply or temperature, is refused. The sizer then measures the kit's `res_xhigh_po` per square and one MIM unit at every corner with one small ngspice run each, chooses the capacitor (two units), the pedestal capacitor for 20 mV, the ramp current for the nominal span of 330 counts, the reference current through the 1:8 mirror (the ramp unit's current is read from the pfet table at its own VSD), and the resistor's length for 0.55 V. It prints the predicted slope, span, full-scale count (ramp alone, without the comparator's delay) and supply current at each corner, and writes the netlist, the benches, the pin list and `sizing.json`. The supply current is the stage's tail and reference at the stage's operating point solved at that corner, three tail units at 1 uA, the reference and the ramp.
 
-The nominal span of 330 counts is placed between the two ends. The slope goes as 1/(R C), and the kit's low and high resistor and capacitor sections move R C by -24 % and +29 %, so the fastest corner keeps 252 counts against 200 and the slowest trips at 485 counts against 511. The regulator makes the current independent of the transistors, so the process and temperature corners move the span by less than 0.5 %.
+The nominal span of 330 counts is placed between the two ends. The slope goes as 1/(R C), and the kit's low and high resistor and capacitor sections move R C by -24 % and +29 %, so the fastest corner keeps 252 counts against 200 and the slowest trips at 484 counts against 511. The regulator makes the current independent of the transistors, so the process and temperature corners move the span by less than 0.5 %.
+
+## Start-up and reset
+
+While the stage's tail rises after `en`, its input pair lifts `bout` far above the ramp, and the buffer then pulls it back with its 2 uA tail into the stage's input capacitance. At ss -40 C with the resistor and capacitor sections high, `bout` peaks at 1.58 V about 0.66 us after `en` and comes down at about 0.8 V/us, so a reset of 2.2 us ended with the buffer still 24 mV above the ramp at code 1 (1.8 V) and 194 mV at 1.71 V, against the 20 mV pedestal. Codes 1 and 3 then tripped within 50 ns of the end of reset at ss -40 C with the sections high, and at tt -40 C at 1.71 V. Reset is therefore held for 4.0 us after `en` (`reset_us` in the specification). The sizer refuses a reset shorter than the converter's 2 us.
+
+The figures below come from a scratch deck of the conversion bench with `rst` held high for 6 us, run with `signoff sim --schematic` on the sized netlist at each crossing and read at codes 1, 3, 128 and 253. The settling time is the last time that `bout - ramp` lies more than 0.1 mV from its final offset (0.8 to 3.3 mV, depending on the code and corner), at the slowest of the four codes.
+
+| Crossing | `bout - ramp` 2.2 us after `en`, code 1 (mV) | Settled within 0.1 mV, after `en` (us) |
+|---|---|---|
+| ss -40 C, sections high, 1.8 V | 24.2 | 3.02 |
+| ss -40 C, sections high, 1.71 V | 193.9 | 3.23 |
+| tt -40 C, 1.8 V | 10.2 | 2.92 |
+| tt -40 C, 1.71 V | 90.3 | 2.97 |
+| ff -40 C, 1.8 V | 4.8 | 2.83 |
+| ff -40 C, 1.71 V | 31.5 | 2.78 |
+| tt 27 C, 1.8 V | 1.1 | 2.51 |
+| ss 125 C, 1.8 V | 0.9 | 2.32 |
+
+The slowest crossing settles 0.77 us before the end of the 4.0 us reset, and at 4.0 us every crossing lies within 0.05 mV of its final offset. The longer reset costs no current and no device, only 1.8 us of conversion time. A larger buffer current was measured with the same deck on netlists with more tail units and rejected:
+
+| Buffer tail | Settled within 0.1 mV at ss -40 C, sections high, 1.71 V (us after `en`) | Supply, enabled, ramp in reset, over the corners (uA) |
+|---|---|---|
+| two units, 2 uA (built) | 3.23 | 24.06 to 24.52 |
+| three units, 3 uA | 2.49, still after a 2.2 us reset | 25.03 to 25.51 |
+| four units, 4 uA | 2.13 | 26.01 to 26.50, over the 26 uA row |
+
+A switch from `bout` to the ramp on `rst` (nfet 1/0.15 um) brought `bout` within 0.1 mV of its final value, 0.04 to 0.07 mV above the ramp, 1 us after `en` at ss -40 C (sections high) and tt -40 C at 1.71 V. It was not carried further, because it is a device change whose charge injection at the end of reset was not measured.
 
 ## Benches and the counter model
 
-The conversion bench runs one transient per code (1, 3, 128 and 253) in one ngspice process: `en` and the reference rise at 0.1 us, `rst` falls 2.2 us later, and the bench prints the time from the end of reset (`rst` through 0.9 V) to the fall of `trip` through 0.9 V as `t_code1`, `t_code3`, `t_code128` and `t_code253`. Its post script `python -m aal.counter` reads them from the run's log and prints the locked figures from the unrounded times, with one LSB = (t253 - t3)/250:
+The conversion bench runs one transient per code (1, 3, 128 and 253) in one ngspice process: `en` and the reference rise at 0.1 us, `rst` falls 4.0 us later, and the bench prints the time from the end of reset (`rst` through 0.9 V) to the fall of `trip` through 0.9 V as `t_code1`, `t_code3`, `t_code128` and `t_code253`. Each transient saves only `rst` and `trip` and stops at the first time point with `trip` below 0.9 V (`stop when`), so no run simulates past its own trip. Each also ends at a bound of its own, the end of reset plus `stop_ratio` (2.0) times the code's trip time predicted at the slowest corner, pedestal included. A code that has not tripped by then fails its measure, prints no time, and fails the post script. The bench solves with KLU (`.option klu`). Its post script `python -m aal.counter` reads the times from the run's log and prints the locked figures from the unrounded times, with one LSB = (t253 - t3)/250:
 
 | Figure | Formula |
 |---|---|
@@ -52,24 +79,36 @@ A missing trip, a trip at or before the end of reset, times that do not rise wit
 
 ## Results on the schematic
 
-`signoff run signoff/slope_comparator.toml -v` on the tree of commit f440f47 ran the three benches on the schematic at the seven locked corners. Without a layout every row stands open in `signoff/pending` with the schematic figure. The run's bench stopped each transient at 40 us; the committed bench stops at 32 us, after the slowest trip at 26.6 us, and the clean-clone CI run of commit 3333d52 printed the same figures.
+`signoff run -v` ran the three benches on the schematic at the nine corners, with a copy of `signoff/slope_comparator.toml` that sets `layout = ""` and points at views written by `aal size slope-comparator` from this specification (a netlist identical to `build/slope_comparator/slope_comparator.spice`). Every binding row was met on the schematic at every corner, and `signoff sim signoff/slope_comparator.toml conversion supply powerdown --schematic` on `build/slope_comparator/` gave the same figures.
 
-| Row | Limit | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high |
-|---|---|---|---|---|---|---|---|---|
-| mid-scale error (LSB) | within 1 | 0.127 | 0.096 | 0.075 | 0.096 | 0.074 | 0.088 | 0.095 |
-| step near zero (LSB) | within 0.5 | 0.0018 | 0.0015 | 0.0016 | 0.0017 | 0.0011 | -0.0001 | 0.0016 |
-| edges to the trip at code 253 | <= 511 | 374 | 376 | 373 | 284 | 481 | 281 | 485 |
-| span (counts) | >= 200 | 335.3 | 336.0 | 335.1 | 253.0 | 432.0 | 252.1 | 433.1 |
-| supply, ramp in reset (uA) | <= 26 | 24.30 | 24.42 | 24.17 | 24.51 | 24.10 | 24.26 | 24.35 |
-| mid-scale error within 0.5 LSB, stretch | | met | met | met | met | met | met | met |
-| gain error (%), stretch | within 5 | 34.1 | 34.4 | 34.0 | 1.2 | 72.8 | 0.8 | 73.2 |
-| power-down at 27 C (nA), stretch | <= 10 | 0.050 | 0.050 | 0.052 | 0.050 | 0.052 | 0.052 | 0.050 |
+| Row | Limit | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high | ss_cold_rc_high | tt_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mid-scale error (LSB) | within 1 | 0.116 | 0.095 | 0.149 | 0.095 | 0.142 | 0.227 | 0.095 | 0.137 | 0.144 |
+| step near zero (LSB) | within 0.5 | 0.0021 | 0.0017 | 0.0024 | 0.0016 | 0.0022 | 0.0033 | 0.0017 | 0.0024 | 0.0025 |
+| edges to the trip at code 253 | <= 511 | 374 | 376 | 372 | 284 | 480 | 280 | 484 | 480 | 372 |
+| span (counts) | >= 200 | 335.0 | 335.6 | 334.7 | 252.7 | 431.5 | 251.8 | 432.6 | 431.9 | 334.9 |
+| supply, ramp in reset (uA) | <= 26 | 24.30 | 24.42 | 24.17 | 24.52 | 24.10 | 24.26 | 24.35 | 24.06 | 24.15 |
+| mid-scale error within 0.5 LSB, stretch | | met | met | met | met | met | met | met | met | met |
+| gain error (%), stretch | within 5 | 34.0 | 34.3 | 33.9 | 1.1 | 72.6 | 0.7 | 73.0 | 72.8 | 33.9 |
+| power-down at 27 C (nA), stretch | <= 10 | 0.050 | 0.050 | 0.052 | 0.050 | 0.052 | 0.052 | 0.050 | 0.050 | 0.050 |
 
-The gain-error stretch row stays unmet: an untrimmed span that keeps 200 counts at the fastest corner is 34 % long at tt. The predicted spans of `aal size slope-comparator` (330.0, 328.9, 330.6, 247.4, 426.4, 248.7 and 424.0 counts in the order above) lie 1.3 to 2.2 % under the simulated ones, because the prediction leaves out the buffer's input capacitance and the resistor's own capacitance.
+A sign-off of the views before this change (2.2 us reset, every run to 31 us) at the same nine corners failed at ss_cold_rc_high: codes 1 and 3 tripped 42.6 and 48.6 ns after reset, for a mid-scale error of 13.19 LSB and a step near zero of -0.97 LSB. With the reset at 4.0 us the mid-scale error at the three ff_cold corners rose from 0.07 to 0.09 LSB to 0.14 to 0.23 LSB, and at tt_cold it went from -0.21 to 0.14 LSB, because the earlier figures carried the buffer's unfinished start. The conversion bench at 1.71 V (`signoff sim --at vdd=1.71`) gave a mid-scale error of 0.226, 0.209 and 0.193 LSB and a step near zero of 0.0064, 0.0058 and 0.0047 LSB at ss_cold_rc_high, tt_cold and ff_cold. With the 2.2 us reset, the same runs tripped codes 1 and 3 within 16 ns of reset at ss_cold_rc_high and tt_cold.
+
+The gain-error stretch row stays unmet: an untrimmed span that keeps 200 counts at the fastest corner is 34 % long at tt. The predicted spans of `aal size slope-comparator` (330.0, 328.9, 330.6, 247.4, 426.4, 248.7, 424.0, 426.6 and 330.7 counts in the order above) lie 1.2 to 2.1 % under the simulated ones, because the prediction leaves out the buffer's input capacitance and the resistor's own capacitance. The predicted supply lies 0.02 to 0.30 uA under the simulated one.
 
 ## Run time
 
-The conversion bench runs four transients of the whole block in one ngspice process at each of the seven corners. A clean-clone CI run of commit a58f20d pinned to two cores (`taskset -c 6,7`, `CI=true bash .ci/run`, empty HOME) took 24 min in all: pytest 7.4 min (443.8 s), the spec check of the slope comparator's sign-off 569 s, and the spec and fault checks of the stage's sign-off 71 s and 171 s; the rest is the characterisation, the views and the other checks. The same CI on eight cores took 11.4 min (commit 3333d52).
+Each whole sign-off below ran on the schematic at the nine corners, pinned to two cores (`taskset -c 6,7`, `-j 2`).
+
+| Conversion bench | Wall time | Spec check | CPU (user) | Peak memory |
+|---|---|---|---|---|
+| 2.2 us reset, every run to 31 us, every node saved | 10 min 46 s | 646 s | 1215 s | 825 MB |
+| 4.0 us reset, every run to 33 us, every node saved | 11 min 56 s | 715 s | 1340 s | 853 MB |
+| 4.0 us reset, stop at the trip, `rst` and `trip` saved, KLU (the bench) | 3 min 15 s | 195 s | 380 s | 444 MB |
+
+The trip times of the last two runs differ by at most 5.6e-5 relative (0.36 ns at most, against the 4 ns time step) at every corner and code, which moves the mid-scale error by at most 0.0035 LSB and the step near zero by at most 0.0008 LSB. KLU alone was compared on the stopping bench at tt and ss_hot_rc_high: it cut the CPU time from 106 to 80 s and gave trip times identical at ss_hot_rc_high and within 2.1e-6 relative at tt.
+
+Before this bench, a clean-clone CI run of commit a58f20d pinned to two cores (`taskset -c 6,7`, `CI=true bash .ci/run`, empty HOME) took 24 min in all, of which the spec check of the slope comparator's sign-off took 569 s at seven corners.
 
 ## Designs tried
 
@@ -79,6 +118,7 @@ The conversion bench runs four transients of the whole block in one ngspice proc
 | a low-power unity buffer between the capacitor and the stage | 0.27 to 0.46 LSB of mid-scale error, but 0.8 to 1.3 LSB of step near zero and a span of 181 counts at ff_cold | the plan's schematic probe |
 | buffer (pair of 2 fingers of 2/1 um), pedestal of 20 mV, `out` held low in reset, ramp reference a pfet diode into `res_xhigh_po` | at ff_cold the buffer's tail ran out of headroom (its pair needed about 1.1 V of VSG), its offset reached +61 mV, and codes 1 and 3 tripped 30 ns after the end of reset | a scratch deck of this design, ngspice at ff -40 C |
 | the same with a buffer pair of 10 fingers of 5/1 um a side | step near zero under 0.002 LSB and mid-scale error under 0.14 LSB at every corner, but the reference current follows the diode's VSG: spans of 280 (ss_hot) to 380 (ff_cold) counts, and 213 counts at ss_hot_rc_low against 540 edges to the full-scale trip at ff_cold_rc_high | scratch decks of this design at five corners |
-| the same with the reference set by `vref` across the resistor through a regulator (the design above) | every binding row met at the seven corners | the sign-off run above |
+| the same with the reference set by `vref` across the resistor through a regulator, reset 2.2 us after `en` | every binding row met at the seven locked corners, but codes 1 and 3 tripped within 50 ns of reset at ss -40 C (sections high) and at tt -40 C at 1.71 V | the sign-off run of commit f440f47, and the runs in "Results on the schematic" |
+| the same with reset 4.0 us after `en` (the design above) | every binding row met at the nine corners | the sign-off run above |
 
-The pedestal and the output clamp give every code one start: in reset `out` is held at `vss`, and when `rst` falls the ramp steps 20 mV below its input, so even code 1 leaves reset with the stage saturated low and the buffer settled, and every trip ends the same 20 mV of ramp. The pedestal adds the same charge to every code, so it cancels in every formula but the full-scale count. The buffer's input is two pfet gates of 50 um, and its pair rides with the ramp, so the capacitor sees an almost constant load. The plan's probe found that a pedestal does not help a capacitor on the stage's own input, because there the charge it moves is shared with the stage's nonlinear input capacitance; behind the buffer it is shared with linear capacitance only.
+The pedestal and the output clamp give every code one start: in reset `out` is held at `vss`, and when `rst` falls the ramp steps 20 mV below its input, so even code 1 leaves reset with the stage saturated low and, after the 4.0 us reset, the buffer settled, and every trip ends the same 20 mV of ramp. The pedestal adds the same charge to every code, so it cancels in every formula but the full-scale count. The buffer's input is two pfet gates of 50 um, and its pair rides with the ramp, so the capacitor sees an almost constant load. The plan's probe found that a pedestal does not help a capacitor on the stage's own input, because there the charge it moves is shared with the stage's nonlinear input capacitance; behind the buffer it is shared with linear capacitance only.
