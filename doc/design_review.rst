@@ -99,3 +99,11 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - minor (stretch row)
      - None in this release; the ramp is trimmed in the next one.
      - The gain-error figure at every corner: 0.8 to 73.2 % on the schematic; listed in ``doc/misses.md``.
+   * - The ramp buffer has not settled when reset ends at -40 C: codes 1 and 3 trip within 50 ns of reset at ss -40 C with the sections high and at tt -40 C at 1.71 V (finding 30).
+     - serious
+     - Reset is held 4.0 us after ``en`` (``reset_us``); the slowest crossing settles within 0.1 mV 3.23 us after ``en``. A larger buffer tail was measured and rejected: three units settle too late for a 2.2 us reset, four break the supply row.
+     - The corners ``ss_cold_rc_high`` and ``tt_cold`` of ``signoff/slope_comparator.toml`` on every sign-off run: step near zero 0.0024 LSB at both after extraction (``doc/slope_comparator.md``).
+   * - A rail-to-rail edge that couples 1 fF into the 4.13 pF ramp moves it by about 0.4 mV, nearly half an LSB.
+     - serious
+     - The ramp never enters the met4 channel: it leaves the buffer and the device cell at their bottom edges and runs on one met4 bar to the MIM row, crossed only by the ``vss`` and ``rst`` stubs to the bottom plates; in the device cell its trunk stands beside ``vss`` and its tracks are the lowest of their rows.
+     - ``python -m aal.ramp_capacitance`` on the extraction of commit 52a8c82: 0.099 fF to ``trip``, 0.058 fF to ``en``, 0.057 fF to ``en_b``, and 2.63 fF to ``rst``, which falls before every conversion and adds to the pedestal; the units and their top plates as sized.

@@ -1,6 +1,6 @@
 # slope_comparator
 
-`slope_comparator` is the comparator of an 8-bit single-slope ADC: the signed `ota5t` stage, a unity-gain ramp buffer, a ramp generator on `cap_mim_m3_1` whose current is set by `vref` across a `res_xhigh_po` resistor, and an inverter. The converter holds `inn` of the stage at `vref` (0.55 V), resets the ramp capacitor to the sampled input (0.30 to 0.55 V, code k at 0.55 V - k x 0.977 mV), and releases it to ramp up towards `vref`. The trip is the falling edge of `trip`, and a 20 MHz counter of 512 counts reads it. The block is sized by `aal size slope-comparator` from `specs/slope_comparator.toml`, and it has no layout yet.
+`slope_comparator` is the comparator of an 8-bit single-slope ADC: the signed `ota5t` stage, a unity-gain ramp buffer, a ramp generator on `cap_mim_m3_1` whose current is set by `vref` across a `res_xhigh_po` resistor, and an inverter. The converter holds `inn` of the stage at `vref` (0.55 V), resets the ramp capacitor to the sampled input (0.30 to 0.55 V, code k at 0.55 V - k x 0.977 mV), and releases it to ramp up towards `vref`. The trip is the falling edge of `trip`, and a 20 MHz counter of 512 counts reads it. The block is sized by `aal size slope-comparator` from `specs/slope_comparator.toml`, drawn by `aal layout slope-comparator`, and signed off on its extracted layout at nine corners.
 
 ## Pins
 
@@ -77,9 +77,45 @@ The conversion bench runs one transient per code (1, 3, 128 and 253) in one ngsp
 
 A missing trip, a trip at or before the end of reset, times that do not rise with the code, and a garbled line fail the post script, so a run never reports a count of zero. The supply bench is an operating point with `en` high and `rst` high at mid-scale, and the power-down bench one with `en` low and the reference off.
 
+## Layout
+
+![The slope comparator's layout: the stage at the top, the channel under it, the ramp buffer, the device cell, the regulator and the resistor in the lower row, and the MIM ramp at the bottom (drawn from build/gds/slope_comparator.gds by tools/layout_pictures.py)](figures/slope_comparator_layout.png)
+
+`aal layout slope-comparator` draws the block from `build/slope_comparator/sizing.json`. The signed stage is placed as an instance of the cell that `aal layout ota5t` wrote to `build/gds/ota5t.gds`, and the command refuses that file unless its cell equals, shape for shape, the cell that the block's own stage sizing draws. The block's extraction therefore sees the same devices and wiring that the stage's sign-off saw. A channel of met4 tracks, one per net, runs under the stage and joins it to the cells of the lower row through met3 stubs. The stage's `inp`, `inn` and `out` leave it downwards on their own met3 trunks, and its `vdd`, `vss`, `ibias` and `en` come down over it on met4 from places on its rails and buses that carry no met2 or met3 of the stage.
+
+The lower row holds four cells. The three with transistors are built as rows of diffusion islands, each row in a guard ring of its own, with a met2 track per net above the row and a met3 trunk per net at the right edge of the cell.
+
+| Cell | Rows, bottom to top | Contents |
+|---|---|---|
+| `rampbuf` | substrate, pair well (ring on `t`), supply well | the mirror load; the pair as one row of five A B B A groups, 10 fingers of 5/1 um a side, with a dummy finger on `t` at each end; the two tail units and their enable switches |
+| `slope_devices` | substrate, supply well | `min`, `mgd`, `mrs`, `mcr`, `mtn`, the pass device and the reset switch; `mip`, `mrp`, `mtp` and the ramp mirror as one island of the eight diode units and the ramp unit at its end |
+| `regota` | as `rampbuf` | the same amplifier with 4 fingers a side, two A B B A groups |
+| `slope_resistor` | | six straight `res_xhigh_po_0p35` bodies of 25.345 um at a 1.5 um pitch, joined in series on met1 at alternate heads |
+
+The netlist names the six resistor segments in series, and LVS merges them. The sizer rounds the resistor to a whole number of six bodies on the kit's 5 nm grid, and the netlist writer and the layout refuse any other length.
+
+The ramp node never enters the channel. It leaves the trunks of the buffer's input and of the device cell's ramp net at the bottom edges of their cells and runs on one met4 bar to the top plates of the MIM row below: two 32 x 32 um units, whose bottom plates are joined on met3 and tied to `vss` from the buffer's `vss` trunk, and the 4.8 x 4.8 um pedestal unit, placed under the device cell's `rst` trunk. Only the `vss` and `rst` stubs to the bottom plates cross the bar, on met3. In the device cell the ramp's trunk stands next to the `vss` trunk and its tracks are the lowest of their rows, so that the rail-to-rail nets reach the ramp only where their risers cross a ramp track.
+
+`python -m aal.ramp_capacitance` on the extraction of commit 52a8c82 at tt (`signoff extract signoff/slope_comparator.toml`) found the two ramp units and the pedestal with their top plates on the ramp and their sizes as sized. The kit's hand calculation gives 4183.5 fF (2 x 2067.2 fF and 49.0 fF), which equals the sizer's capacitor, and the extracted ramp holds 4396.2 fF, 5.1 % more. Of the 212.7 fF of wiring on the ramp, 192.2 fF goes to `vss`, most of it Magic's met4-over-met3 capacitance under each unit's top plate (86.7 fF a unit in a scratch cell of the primitives), and the rest to the buffer's own nodes (`t` 5.6 fF, `m` 4.7 fF, `bout` 4.5 fF). The rail-to-rail nets couple 0.099 fF (`trip`), 0.058 fF (`en`) and 0.057 fF (`en_b`), and `rst` 2.63 fF, which falls with `rst` before every conversion and adds to the pedestal. The sign-off's figures are an area of 19679 um2, 1298.6 fF of wiring and 516 devices in LVS.
+
+## Sign-off after extraction
+
+`signoff run signoff/slope_comparator.toml -v -j 4` on commit 52a8c82 ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS with 516 devices and the eight ports, extraction with parasitics "c", every binding row met at the nine corners on the extracted netlist, and the `slope_guard_ring_deleted` fault caught. Each cell gives the extracted figure and, in parentheses, the schematic figure of the same views from the section below.
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high | ss_cold_rc_high | tt_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mid-scale error (LSB) | within 1 | 0.116 (0.116) | 0.094 (0.095) | 0.132 (0.149) | 0.094 (0.095) | 0.131 (0.142) | 0.133 (0.227) | 0.094 (0.095) | 0.138 (0.137) | 0.143 (0.144) |
+| step near zero (LSB) | within 0.5 | 0.0019 (0.0021) | 0.0016 (0.0017) | 0.0023 (0.0024) | 0.0017 (0.0016) | 0.0023 (0.0022) | 0.0024 (0.0033) | 0.0016 (0.0017) | 0.0024 (0.0024) | 0.0024 (0.0025) |
+| edges to the trip at code 253 | <= 511 | 393 (374) | 395 (376) | 392 (372) | 300 (284) | 502 (480) | 297 (280) | 506 (484) | 502 (480) | 392 (372) |
+| span (counts) | >= 200 | 351.2 (335.0) | 351.9 (335.6) | 351.1 (334.7) | 266.6 (252.7) | 450.4 (431.5) | 265.7 (251.8) | 451.2 (432.6) | 450.8 (431.9) | 351.2 (334.9) |
+| supply, ramp in reset (uA) | <= 26 | 24.30 (24.30) | 24.42 (24.42) | 24.17 (24.17) | 24.52 (24.52) | 24.10 (24.10) | 24.26 (24.26) | 24.35 (24.35) | 24.06 (24.06) | 24.15 (24.15) |
+| gain error (%), stretch | within 5 | 40.5 (34.0) | 40.7 (34.3) | 40.4 (33.9) | 6.6 (1.1) | 80.2 (72.6) | 6.3 (0.7) | 80.5 (73.0) | 80.3 (72.8) | 40.5 (33.9) |
+
+The mid-scale error within 0.5 LSB (stretch) was met at every corner, and the power-down current at 27 C was 0.050 to 0.052 nA. The extracted spans lie 4.8 to 5.5 % over the schematic ones, because the ramp carries the 5.1 % of wiring found above, and the full-scale count at ss_hot_rc_high rose from 484 to 506 edges, 5 under the row. The sizer does not yet predict with that wiring, so the nominal span of 330 counts is centred on the schematic rather than on the extracted ramp. The supply current does not change with extraction, because it is an operating point.
+
 ## Results on the schematic
 
-`signoff run -v` ran the three benches on the schematic at the nine corners, with a copy of `signoff/slope_comparator.toml` that sets `layout = ""` and points at views written by `aal size slope-comparator` from this specification (a netlist identical to `build/slope_comparator/slope_comparator.spice`). Every binding row was met on the schematic at every corner, and `signoff sim signoff/slope_comparator.toml conversion supply powerdown --schematic` on `build/slope_comparator/` gave the same figures.
+`signoff run -v` ran the three benches on the schematic of the views of commit 52a8c82 at the nine corners, with a copy of `signoff/slope_comparator.toml` that sets `layout = ""` and points at views written by `aal size slope-comparator` from this specification (a netlist identical to `build/slope_comparator/slope_comparator.spice`). Every binding row was met on the schematic at every corner, and `signoff sim signoff/slope_comparator.toml conversion supply powerdown --schematic` on `build/slope_comparator/` gave the same figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high | ss_cold_rc_high | tt_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
