@@ -55,7 +55,10 @@ lvs: views
 pex: views
 	signoff run $(CONFIG) --only pex,spec
 
-# wiring of out and mir per pair finger for the sizer, measured on the extracted layout (not run by CI)
-wiring: stage
+# wiring of out and mir per pair finger and of the slope comparator's ramp for the sizers, measured on the
+# extracted layouts (not run by CI)
+wiring: views
 	signoff extract $(CONFIG)
 	$(PYTHON) tools/wiring.py
+	signoff extract signoff/slope_comparator.toml
+	$(PYTHON) tools/slope_wiring.py

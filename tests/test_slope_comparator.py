@@ -19,6 +19,7 @@ def project(folder, old=None, new=None):
     for name in ("ota5t.limits.toml", "slope_comparator.limits.toml", "slope_comparator.toml"):
         shutil.copy(ROOT / "signoff" / name, folder / "signoff" / name)
     shutil.copy(ROOT / "specs" / "ota5t_wiring.toml", folder / "specs" / "ota5t_wiring.toml")
+    shutil.copy(ROOT / "specs" / "slope_wiring.toml", folder / "specs" / "slope_wiring.toml")
     stage = (ROOT / "specs" / "slope_preamp.toml").read_text()
     stage = stage.replace("lengths = [0.5, 1.0, 2.0, 4.0]\n\n# mirror", "lengths = [1.0]\n\n# mirror")
     stage = stage.replace("lengths = [0.5, 1.0, 2.0, 4.0]", "lengths = [4.0]")
@@ -255,3 +256,29 @@ def test_a_run_that_never_trips_fails(sized, tmp_path, capsys):
     assert len(re.findall(r"(?m)^\s*meas tran trip\d+ .* failed!$", output)) == 4
     assert counter.main([str(tmp_path / "flat" / "run.log")]) == 1
     assert "no trip time at code 1; the comparator did not trip" in capsys.readouterr().err
+
+
+def test_transistors_on_the_ramp_agree_with_a_current_step_into_the_same_deck(tmp_path):
+    corner = {"name": "tt", "process": "tt", "temp": 27.0, "vdd": 1.8}
+    vramp = 0.55 - 125 * 0.25 / 256
+    by_ac = slope_comparator.ramp_devices(corner, vramp, tmp_path)
+    deck = slope_comparator.ramp_devices_deck(corner, vramp, drive="step") + "\n".join([
+        ".control", "tran 1n 200n", "meas tran va find v(r) at=50n", "meas tran vb find v(r) at=150n",
+        f"let c_step = {slope_comparator.RAMP_CHECK_A:g}*100e-9/(vb-va)", "print c_step", ".endc", ".end", ""])
+    output = ngspice.run(deck, tmp_path / "step", "step.sp")
+    by_step = float(re.search(r"^c_step\s*=\s*(\S+)", output, re.M).group(1))
+    assert 2e-15 < by_ac < 20e-15
+    assert by_step == pytest.approx(by_ac, rel=0.2)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[wiring]\nramp_ff = -1.0\nrun = \"x\"\n", "wiring.ramp_ff: must be a positive number"),
+    ("[wiring]\nramp_ff = \"lots\"\nrun = \"x\"\n", "wiring.ramp_ff: must be a positive number"),
+    ("[wiring]\nrun = \"x\"\n", "wiring.ramp_ff: missing"),
+])
+def test_a_bad_wiring_file_is_refused(tmp_path, capsys, text, words):
+    spec = project(tmp_path)
+    (tmp_path / "specs" / "slope_wiring.toml").write_text(text)
+    assert size(spec, tmp_path, tmp_path / "out") == 2
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

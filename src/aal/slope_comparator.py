@@ -33,6 +33,7 @@ SWITCH_UNIT = {"w": 1.0, "l": 0.15}
 SMALL = {"w": 0.42, "l": 0.15}
 PASS = {"w": 4.0, "l": 1.0}
 RESISTOR_SEGMENTS = 6
+RAMP_CHECK_A = 1e-9
 
 
 class SlopeError(ValueError):
@@ -43,11 +44,13 @@ SCHEMA = {
     "limits": str,
     "configuration": str,
     "stage": str,
+    "wiring": str,
     "converter": {"clock_mhz": float, "codes": int, "full_scale_mv": float, "vref": float, "span_counts": float,
                   "pedestal_mv": float, "reset_us": float, "stop_ratio": float},
     "ramp": {"cap_side_um": float, "cap_units": int, "mirror_ratio": int, "resistor_w": float},
 }
 LEAST_RESET_US = 2.0
+WIRING = {"wiring": {"ramp_ff": float, "run": str}}
 
 
 def read_spec(path):
@@ -66,6 +69,10 @@ def read_spec(path):
     spec["configuration_path"] = (path.parent / spec["configuration"]).resolve()
     spec["stage_path"] = path.parent / spec["stage"]
     spec["source"] = str(path)
+    wiring_path = path.parent / spec["wiring"]
+    if not wiring_path.is_file():
+        raise SlopeError(f"{path}: wiring: no such file {wiring_path}")
+    spec["wiring"] = sizing.check_table(wiring_path, "", ota5t.read_toml(wiring_path, SlopeError), WIRING)["wiring"]
     for key in ("limits", "configuration"):
         if not spec[f"{key}_path"].is_file():
             raise SlopeError(f"{path}: {key}: no such file {spec[f'{key}_path']}")
@@ -122,6 +129,41 @@ def passives(corner, cap_side, folder):
         raise SlopeError(f"passives at {corner['name']}: the run printed no r_square or c_unit") from None
 
 
+def ramp_devices_deck(corner, vramp, drive="ac"):
+    """The transistors that load the ramp (the buffer in unity feedback, the ramp unit's drain and the reset switch's),
+    with the ramp held at vramp and driven either by a small ac voltage or, for the check, by a current step."""
+    ramp = (f"vr r 0 dc {vramp:g} ac 1" if drive == "ac"
+            else f"ir 0 r dc 0 pwl(0 0 1n {RAMP_CHECK_A:g})\n.ic v(r)={vramp:g}")
+    return "\n".join([
+        f"* devices on the ramp at {corner['name']}",
+        f".lib {ngspice.kit_library()} {rc_section(corner)}",
+        f".temp {corner['temp']:g}",
+        ".subckt rampbuf vdd vss inp inn out ibias en_b", *amplifier_lines("rampbuf"), ".ends rampbuf",
+        f"vdd vdd 0 {VDD:g}",
+        f"xmr ib ib vdd vdd {FET['p']} w={TAIL_UNIT['w']:g} l={TAIL_UNIT['l']:g}",
+        "iib ib 0 1u",
+        "xbuf vdd 0 r bo bo ib 0 rampbuf",
+        f"xmro r vdd vdd vdd {FET['p']} w={TAIL_UNIT['w']:g} l={TAIL_UNIT['l']:g}",
+        f"xmsw r 0 vi 0 {FET['n']} w=1 l=0.15",
+        f"vi vi 0 {vramp:g}",
+        ramp, ""])
+
+
+def ramp_devices(corner, vramp, folder):
+    """Farads that the transistors add to the ramp at vramp, from the imaginary part of an ac run at 100 kHz."""
+    deck = ramp_devices_deck(corner, vramp) + "\n".join([
+        ".control", "ac lin 1 1e5 1e5", "let c_devices = imag(-i(vr))/(2*pi*1e5)", "print c_devices", ".endc", ".end", ""])
+    output = ngspice.run(deck, Path(folder) / f"ramp_devices_{corner['name']}", "ramp_devices.sp")
+    found = re.search(r"^c_devices\s*=\s*(\S+)", output, re.M)
+    try:
+        value = float(found.group(1))
+    except (AttributeError, ValueError):
+        raise SlopeError(f"devices on the ramp at {corner['name']}: the run printed no c_devices") from None
+    if not 0 < value < 1e-12:
+        raise SlopeError(f"devices on the ramp at {corner['name']}: {value:g} F is no capacitance of a few transistors")
+    return value
+
+
 # the ramp
 
 def mirror_current(table, temperature, reference, ratio, vramp, vdd=VDD):
@@ -136,16 +178,19 @@ def size_ramp(spec, kit, folder):
     converter, ramp = spec["converter"], spec["ramp"]
     lsb = converter["full_scale_mv"] * 1e-3 / converter["codes"]
     tt = next(corner for corner in spec["corners"] if corner["name"] == "tt")
+    middle = converter["vref"] - 125 * lsb
     r_square, c_unit = passives(tt, ramp["cap_side_um"], folder)
     ramp_cap = ramp["cap_units"] * c_unit
+    wiring = spec["wiring"]["ramp_ff"] * 1e-15
+    devices = ramp_devices(tt, middle, folder)
+    loaded = ramp_cap + wiring + devices
     pedestal = converter["pedestal_mv"] * 1e-3
-    kick = pedestal * ramp_cap / (VDD - pedestal)
+    kick = pedestal * loaded / (VDD - pedestal)
     kick_side = max(2.0, math.floor(math.sqrt(kick / c_unit) * ramp["cap_side_um"] / MIM_UM + 0.5) * MIM_UM)
     period = 1e-6 / converter["clock_mhz"]
     slope = 250 * lsb / (converter["span_counts"] * period)
-    current = (ramp_cap + kick) * slope
+    current = (loaded + kick) * slope
     p = kit.tables["pfet_01v8", "tt"]
-    middle = converter["vref"] - 125 * lsb
     reference = current * ramp["mirror_ratio"]
     for _ in range(20):
         reference *= current / mirror_current(p, tt["temp"], reference, ramp["mirror_ratio"], middle)
@@ -154,17 +199,22 @@ def size_ramp(spec, kit, folder):
     step = RESISTOR_SEGMENTS * 0.005
     length = round(math.floor(resistance / r_square * 0.35 / step + 0.5) * step, 3)
     design = {"ramp_cap_f": ramp_cap, "cap_unit_f": c_unit, "kick_side_um": kick_side, "slope_v_per_s": slope,
-              "ramp_a": current, "reference_a": reference, "resistor_l_um": length, "r_square_ohm": r_square}
+              "ramp_a": current, "reference_a": reference, "resistor_l_um": length, "r_square_ohm": r_square,
+              "ramp_wiring_f": wiring, "ramp_devices_f": devices}
+
+    def measure(corner):
+        return (*passives(corner, ramp["cap_side_um"], folder), ramp_devices(corner, middle, folder))
 
     with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as pool:
-        measured = list(pool.map(lambda corner: passives(corner, ramp["cap_side_um"], folder), spec["corners"]))
+        measured = list(pool.map(measure, spec["corners"]))
     corners = {}
-    for corner, (r_square, c_unit) in zip(spec["corners"], measured):
+    for corner, (r_square, c_unit, devices_here) in zip(spec["corners"], measured):
         table = kit.tables["pfet_01v8", corner["process"]]
         resistance = r_square * length / 0.35
         reference_here = converter["vref"] / resistance
         ramp_here = mirror_current(table, corner["temp"], reference_here, ramp["mirror_ratio"], middle)
-        cap_here = ramp["cap_units"] * c_unit + c_unit * (kick_side / ramp["cap_side_um"]) ** 2
+        cap_here = (ramp["cap_units"] * c_unit + c_unit * (kick_side / ramp["cap_side_um"]) ** 2 + wiring
+                    + devices_here)
         slope_here = ramp_here / cap_here
         span = 250 * lsb / slope_here / period
         corners[corner["name"]] = {"slope_v_per_ms": slope_here * 1e-3, "span_counts": span,
@@ -314,7 +364,9 @@ def report(spec, stage_spec, chosen, design, corners):
              f"ramp: {spec['ramp']['cap_units']} MIM units of {spec['ramp']['cap_side_um']:g} um "
              f"({design['ramp_cap_f'] * 1e12:.3f} pF), pedestal MIM {design['kick_side_um']:g} um a side, "
              f"{design['ramp_a'] * 1e9:.1f} nA from a 1:{spec['ramp']['mirror_ratio']} mirror of "
-             f"{design['reference_a'] * 1e6:.3f} uA = vref over res_xhigh_po 0.35 x {design['resistor_l_um']:g} um", "",
+             f"{design['reference_a'] * 1e6:.3f} uA = vref over res_xhigh_po 0.35 x {design['resistor_l_um']:g} um",
+             f"ramp node: {design['ramp_wiring_f'] * 1e15:.1f} fF of wiring from {spec['wiring']['run'].split(':')[0]} "
+             f"and {design['ramp_devices_f'] * 1e15:.2f} fF of transistors at tt", "",
              "predicted at each corner",
              "  corner              slope (V/ms)  span (counts)  code 253 (counts)  supply (uA)"]
     for name, values in corners.items():
