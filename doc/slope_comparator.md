@@ -34,7 +34,9 @@ While `en` is low, the stage powers down as signed, the buffer's and the regulat
 
 `aal size slope-comparator` sizes the stage through the same path as `aal size ota5t --spec` and writes its subcircuit unchanged into the block's netlist. Its corners are the locked ones of `signoff/slope_comparator.limits.toml` followed by those that the sign-off configuration `signoff/slope_comparator.toml` adds (the key `configuration` of the specification), so that the prediction and the bench's bounds cover every corner that sign-off runs. A corner given in both files, or one without a name, process, supply or temperature, is refused. The sizer then measures the kit's `res_xhigh_po` per square and one MIM unit at every corner with one small ngspice run each, chooses the capacitor (two units), the pedestal capacitor for 20 mV, the ramp current for the nominal span of 330 counts, the reference current through the 1:8 mirror (the ramp unit's current is read from the pfet table at its own VSD), and the resistor's length for 0.55 V. It prints the predicted slope, span, full-scale count (ramp alone, without the comparator's delay) and supply current at each corner, and writes the netlist, the benches, the pin list and `sizing.json`. The supply current is the stage's tail and reference at the stage's operating point solved at that corner, three tail units at 1 uA, the reference and the ramp.
 
-The nominal span of 330 counts is placed between the two ends. The slope goes as 1/(R C), and the kit's low and high resistor and capacitor sections move R C by -24 % and +29 %, so the fastest corner keeps 252 counts against 200 and the slowest trips at 484 counts against 511. The regulator makes the current independent of the transistors, so the process and temperature corners move the span by less than 0.5 %.
+The ramp's capacitance is the two MIM units, the wiring of the ramp node on the extracted layout and the transistors on it. The wiring, 212.7 fF, is read from `specs/slope_wiring.toml`, which `make wiring` writes from `signoff extract signoff/slope_comparator.toml` (`tools/slope_wiring.py`). Most of it is Magic's met4-over-met3 capacitance under the units' top plates (see the layout section). The transistors, 5.8 fF at tt, are the buffer's input in unity feedback and the drains of the ramp unit and the reset switch, measured by one ac run of those devices at 100 kHz with the ramp at mid-scale at every corner. A current step of 1 nA into the same deck at tt gave 5.9 fF, 2.1 % more (`tests/test_slope_comparator.py`). The pedestal capacitor is sized for the whole ramp capacitance. Without these two terms the ramp current was 61.9 nA and the extracted spans came out 4.8 to 5.5 % long. With them it is 65.1 nA, the resistor 144.42 um, and the extracted spans lie within 1.7 % of the prediction.
+
+The nominal span of 330 counts is placed between the two ends. The slope goes as 1/(R C), and the kit's low and high resistor and capacitor sections move R C by -24 % and +29 %, so the fastest corner keeps 252 counts against 200 and the slowest trips at 483 counts against 511 after extraction. The regulator makes the current independent of the transistors, so the process and temperature corners move the span by less than 0.5 %.
 
 ## Start-up and reset
 
@@ -100,20 +102,40 @@ The ramp node never enters the channel. It leaves the trunks of the buffer's inp
 
 ## Sign-off after extraction
 
-`signoff run signoff/slope_comparator.toml -v -j 4` on commit 52a8c82 ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS with 516 devices and the eight ports, extraction with parasitics "c", every binding row met at the nine corners on the extracted netlist, and the `slope_guard_ring_deleted` fault caught. Each cell gives the extracted figure and, in parentheses, the schematic figure of the same views from the section below.
+`signoff run signoff/slope_comparator.toml -v -j 2 --out build/lead_signoff`, pinned to two cores, on the views of commit a232f50 ended SIGNOFF PASS in 3 min 40 s: DRC clean in the kit's KLayout deck and Magic's full rules, LVS with 516 devices and the eight ports, extraction with parasitics "c", every binding row met at the nine corners on the extracted netlist, and the `slope_guard_ring_deleted` fault caught. Each cell gives the extracted figure and, in parentheses, the schematic figure of the same views (`signoff sim signoff/slope_comparator.toml conversion supply --schematic -j 2 --out build/lead_schematic`).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high | ss_cold_rc_high | tt_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mid-scale error (LSB) | within 1 | 0.116 (0.116) | 0.094 (0.095) | 0.132 (0.149) | 0.094 (0.095) | 0.131 (0.142) | 0.133 (0.227) | 0.094 (0.095) | 0.138 (0.137) | 0.143 (0.144) |
-| step near zero (LSB) | within 0.5 | 0.0019 (0.0021) | 0.0016 (0.0017) | 0.0023 (0.0024) | 0.0017 (0.0016) | 0.0023 (0.0022) | 0.0024 (0.0033) | 0.0016 (0.0017) | 0.0024 (0.0024) | 0.0024 (0.0025) |
-| edges to the trip at code 253 | <= 511 | 393 (374) | 395 (376) | 392 (372) | 300 (284) | 502 (480) | 297 (280) | 506 (484) | 502 (480) | 392 (372) |
-| span (counts) | >= 200 | 351.2 (335.0) | 351.9 (335.6) | 351.1 (334.7) | 266.6 (252.7) | 450.4 (431.5) | 265.7 (251.8) | 451.2 (432.6) | 450.8 (431.9) | 351.2 (334.9) |
-| supply, ramp in reset (uA) | <= 26 | 24.30 (24.30) | 24.42 (24.42) | 24.17 (24.17) | 24.52 (24.52) | 24.10 (24.10) | 24.26 (24.26) | 24.35 (24.35) | 24.06 (24.06) | 24.15 (24.15) |
-| gain error (%), stretch | within 5 | 40.5 (34.0) | 40.7 (34.3) | 40.4 (33.9) | 6.6 (1.1) | 80.2 (72.6) | 6.3 (0.7) | 80.5 (73.0) | 80.3 (72.8) | 40.5 (33.9) |
+| mid-scale error (LSB) | within 1 | 0.117 (0.116) | 0.095 (0.096) | 0.132 (0.148) | 0.095 (0.096) | 0.131 (0.146) | 0.133 (0.148) | 0.094 (0.095) | 0.138 (0.138) | 0.144 (0.141) |
+| step near zero (LSB) | within 0.5 | 0.0019 (0.0018) | 0.0016 (0.0016) | 0.0024 (0.0033) | 0.0017 (0.0017) | 0.0023 (0.0022) | 0.0023 (0.0020) | 0.0016 (0.0016) | 0.0024 (0.0023) | 0.0024 (0.0028) |
+| edges to the trip at code 253 | <= 511 | 375 (357) | 377 (359) | 374 (355) | 287 (271) | 479 (458) | 283 (268) | 483 (462) | 480 (458) | 374 (355) |
+| span (counts) | >= 200 | 333.8 (318.4) | 334.5 (319.0) | 333.6 (318.1) | 253.4 (240.2) | 428.0 (410.1) | 252.5 (239.4) | 428.9 (411.1) | 428.4 (410.5) | 333.7 (318.2) |
+| supply, ramp in reset (uA) | <= 26 | 24.33 (24.33) | 24.45 (24.45) | 24.20 (24.20) | 24.55 (24.55) | 24.12 (24.12) | 24.30 (24.30) | 24.37 (24.37) | 24.08 (24.08) | 24.18 (24.18) |
+| gain error (%), stretch | within 5 | 33.5 (27.4) | 33.8 (27.6) | 33.4 (27.2) | 1.4 (-3.9) | 71.2 (64.0) | 1.0 (-4.2) | 71.5 (64.5) | 71.3 (64.2) | 33.5 (27.3) |
 
-The mid-scale error within 0.5 LSB (stretch) was met at every corner, and the power-down current at 27 C was 0.050 to 0.052 nA. The extracted spans lie 4.8 to 5.5 % over the schematic ones, because the ramp carries the 5.1 % of wiring found above, and the full-scale count at ss_hot_rc_high rose from 484 to 506 edges, 5 under the row. The sizer does not yet predict with that wiring, so the nominal span of 330 counts is centred on the schematic rather than on the extracted ramp. The supply current does not change with extraction, because it is an operating point.
+The mid-scale error within 0.5 LSB (stretch) was met at every corner, and the power-down current at 27 C was 0.050 to 0.052 nA. The extracted spans lie 4.2 to 5.5 % over the schematic ones, because the ramp carries 5.1 % of wiring, and the sizer now designs the ramp current for the extracted ramp, so the schematic alone is 4 to 5 % short. The supply current does not change with extraction, because it is an operating point. The views of commit 7e5513b, sized without the wiring term, also passed (`signoff run signoff/slope_comparator.toml -v -j 4`): spans of 265.7 to 451.2 counts and 506 edges to the trip at ss_hot_rc_high, 5 under the row, which the wiring term moved to 483.
 
-## Results on the schematic
+## Prediction against extraction
+
+`aal size slope-comparator` at commit a232f50 against the extracted sign-off run above. The slope is the ramp's average from code 3 to code 253, 250 LSB over the span. The predicted full-scale count is the ramp alone from the end of reset, pedestal included, so it leaves out the comparator's delay and the offsets of the buffer and the stage.
+
+| Corner | Slope (V/ms) | Span (counts) | Count at code 253 |
+|---|---|---|---|
+| tt | 14.797 / 14.629 (+1.1 %) | 330.0 / 333.8 (-1.1 %) | 361.0 / 375 (-3.7 %) |
+| ss_hot | 14.847 / 14.599 (+1.7 %) | 328.9 / 334.5 (-1.7 %) | 359.8 / 377 (-4.6 %) |
+| ff_cold | 14.768 / 14.637 (+0.9 %) | 330.6 / 333.6 (-0.9 %) | 361.7 / 374 (-3.3 %) |
+| ss_hot_rc_low | 19.606 / 19.271 (+1.7 %) | 249.0 / 253.4 (-1.7 %) | 272.4 / 287 (-5.1 %) |
+| ff_cold_rc_high | 11.515 / 11.407 (+0.9 %) | 424.0 / 428.0 (-0.9 %) | 463.9 / 479 (-3.2 %) |
+| ff_cold_rc_low | 19.504 / 19.339 (+0.9 %) | 250.4 / 252.5 (-0.8 %) | 273.9 / 283 (-3.2 %) |
+| ss_hot_rc_high | 11.577 / 11.386 (+1.7 %) | 421.8 / 428.9 (-1.7 %) | 461.4 / 483 (-4.5 %) |
+| ss_cold_rc_high | 11.508 / 11.399 (+1.0 %) | 424.3 / 428.4 (-1.0 %) | 464.2 / 480 (-3.3 %) |
+| tt_cold | 14.763 / 14.631 (+0.9 %) | 330.7 / 333.7 (-0.9 %) | 361.8 / 374 (-3.3 %) |
+
+Each cell gives the prediction, the extracted figure and the prediction's error. The slope and span lie within 1.7 %. The rest of the slope's error is the ramp current: an operating point of the schematic at tt with the ramp held at mid-scale gave 64.26 nA in the ramp unit against the predicted 65.13 nA, because the regulator holds `rx` 4.9 mV under `vref` and the resistor's switch drops 1.1 mV, so the reference carries 511.3 nA against 516.8 nA. The resistor's capacitance to the substrate lies on `rx` and the switch, which carry a DC current, so it does not enter the slope. The full-scale count is 3.2 to 5.1 % over the ramp alone, 12 to 22 counts, which is the comparator's delay and offsets at the trip; the sizer does not predict them, and the overflow row is judged on the simulated count.
+
+## Schematic runs of the cold fix
+
+The runs of this section were made on the views of commit 52a8c82, before the ramp was sized for its extracted wiring (ramp current 61.9 nA, resistor 152.07 um).
 
 `signoff run -v` ran the three benches on the schematic of the views of commit 52a8c82 at the nine corners, with a copy of `signoff/slope_comparator.toml` that sets `layout = ""` and points at views written by `aal size slope-comparator` from this specification (a netlist identical to `build/slope_comparator/slope_comparator.spice`). Every binding row was met on the schematic at every corner, and `signoff sim signoff/slope_comparator.toml conversion supply powerdown --schematic` on `build/slope_comparator/` gave the same figures.
 
@@ -145,6 +167,17 @@ Each whole sign-off below ran on the schematic at the nine corners, pinned to tw
 The trip times of the last two runs differ by at most 5.6e-5 relative (0.36 ns at most, against the 4 ns time step) at every corner and code, which moves the mid-scale error by at most 0.0035 LSB and the step near zero by at most 0.0008 LSB. KLU alone was compared on the stopping bench at tt and ss_hot_rc_high: it cut the CPU time from 106 to 80 s and gave trip times identical at ss_hot_rc_high and within 2.1e-6 relative at tt.
 
 Before this bench, a clean-clone CI run of commit a58f20d pinned to two cores (`taskset -c 6,7`, `CI=true bash .ci/run`, empty HOME) took 24 min in all, of which the spec check of the slope comparator's sign-off took 569 s at seven corners.
+
+A clean-clone CI run of commit 7e5513b, the first with the block signed on its extracted layout, pinned to two cores (`taskset -c 6,7`, `CI=true bash .ci/run`, HOME empty, a copy of `shared/` beside the clone) took 15 min 28 s in all and exited 0.
+
+| Part | Time on two cores | Budget |
+|---|---|---|
+| pytest (660 tests) | 6 min 0 s | 8 min |
+| virtual environment, characterisation, views and own rules | about 2 min | 4 min |
+| ota5t sign-off: spec 64 s, faults 154 s, the other checks 6 s | about 3 min 45 s | 5 min |
+| slope comparator sign-off on the extracted layout: spec 170 s, fault 31 s, the other checks 8 s | about 3 min 30 s | 12 min |
+
+The sign-off of the re-centred views (commit a232f50) took 3 min 40 s on two cores in the run of the section above.
 
 ## Designs tried
 
