@@ -21,10 +21,10 @@
 | stage | `ota5t` as sized by `aal size ota5t --spec specs/slope_preamp.toml`, the same subcircuit | `inp` from the buffer, `inn` at `vref` |
 | ramp buffer `rampbuf` | pfet pair 10 fingers of 5/1 um a side, nfet mirror 1/2 um, tail two 2/2 um units from `ibias`, two enable switch units | isolates the ramp capacitor from the stage's input capacitance |
 | reference regulator `regota` | the same amplifier with a pair of 4 fingers and one tail unit | holds `vref` across the resistor through the pass device |
-| reference | nfet pass 4/1 um, `res_xhigh_po_0p35` of 152.07 um (about 1.1 Mohm), nfet switch to `vss` on `en`, eight pfet 2/2 um diode units | 0.49 uA at tt |
-| ramp mirror | one pfet 2/2 um unit | 62 nA into the capacitor, 1/8 of the reference |
-| ramp capacitor | two `cap_mim_m3_1` of 32 x 32 um, 4.13 pF | |
-| pedestal | one `cap_mim_m3_1` of 4.8 x 4.8 um from `rst` to the ramp | moves every code 20 mV below its input when `rst` falls |
+| reference | nfet pass 4/1 um, `res_xhigh_po_0p35` of 144.42 um in six bodies (about 1.06 Mohm), nfet switch to `vss` on `en`, eight pfet 2/2 um diode units | 0.52 uA at tt |
+| ramp mirror | one pfet 2/2 um unit | 65 nA into the capacitor, 1/8 of the reference |
+| ramp capacitor | two `cap_mim_m3_1` of 32 x 32 um, 4.13 pF, with 0.22 pF of wiring and transistors on the ramp | |
+| pedestal | one `cap_mim_m3_1` of 4.92 x 4.92 um from `rst` to the ramp | moves every code 20 mV below its input when `rst` falls |
 | reset | nfet 1/0.15 um from the ramp to `vin` on `rst`; nfet 0.42/0.15 um holding `out` low on `rst` | every code leaves reset from one state |
 | inverter | pfet 0.84/0.15 um, nfet 0.42/0.15 um | `out` to `trip` |
 
@@ -92,11 +92,11 @@ The lower row holds four cells. The three with transistors are built as rows of 
 | `rampbuf` | substrate, pair well (ring on `t`), supply well | the mirror load; the pair as one row of five A B B A groups, 10 fingers of 5/1 um a side, with a dummy finger on `t` at each end; the two tail units and their enable switches |
 | `slope_devices` | substrate, supply well | `min`, `mgd`, `mrs`, `mcr`, `mtn`, the pass device and the reset switch; `mip`, `mrp`, `mtp` and the ramp mirror as one island of the eight diode units and the ramp unit at its end |
 | `regota` | as `rampbuf` | the same amplifier with 4 fingers a side, two A B B A groups |
-| `slope_resistor` | | six straight `res_xhigh_po_0p35` bodies of 25.345 um at a 1.5 um pitch, joined in series on met1 at alternate heads |
+| `slope_resistor` | | six straight `res_xhigh_po_0p35` bodies of 24.07 um at a 1.5 um pitch, joined in series on met1 at alternate heads |
 
 The netlist names the six resistor segments in series, and LVS merges them. The sizer rounds the resistor to a whole number of six bodies on the kit's 5 nm grid, and the netlist writer and the layout refuse any other length.
 
-The ramp node never enters the channel. It leaves the trunks of the buffer's input and of the device cell's ramp net at the bottom edges of their cells and runs on one met4 bar to the top plates of the MIM row below: two 32 x 32 um units, whose bottom plates are joined on met3 and tied to `vss` from the buffer's `vss` trunk, and the 4.8 x 4.8 um pedestal unit, placed under the device cell's `rst` trunk. Only the `vss` and `rst` stubs to the bottom plates cross the bar, on met3. In the device cell the ramp's trunk stands next to the `vss` trunk and its tracks are the lowest of their rows, so that the rail-to-rail nets reach the ramp only where their risers cross a ramp track.
+The ramp node never enters the channel. It leaves the trunks of the buffer's input and of the device cell's ramp net at the bottom edges of their cells and runs on one met4 bar to the top plates of the MIM row below: two 32 x 32 um units, whose bottom plates are joined on met3 and tied to `vss` from the buffer's `vss` trunk, and the pedestal unit (4.92 x 4.92 um), placed under the device cell's `rst` trunk. Only the `vss` and `rst` stubs to the bottom plates cross the bar, on met3. In the device cell the ramp's trunk stands next to the `vss` trunk and its tracks are the lowest of their rows, so that the rail-to-rail nets reach the ramp only where their risers cross a ramp track.
 
 `python -m aal.ramp_capacitance` on the extraction of commit 52a8c82 at tt (`signoff extract signoff/slope_comparator.toml`) found the two ramp units and the pedestal with their top plates on the ramp and their sizes as sized. The kit's hand calculation gives 4183.5 fF (2 x 2067.2 fF and 49.0 fF), which equals the sizer's capacitor, and the extracted ramp holds 4396.2 fF, 5.1 % more. Of the 212.7 fF of wiring on the ramp, 192.2 fF goes to `vss`, most of it Magic's met4-over-met3 capacitance under each unit's top plate (86.7 fF a unit in a scratch cell of the primitives), and the rest to the buffer's own nodes (`t` 5.6 fF, `m` 4.7 fF, `bout` 4.5 fF). The rail-to-rail nets couple 0.099 fF (`trip`), 0.058 fF (`en`) and 0.057 fF (`en_b`), and `rst` 2.63 fF, which falls with `rst` before every conversion and adds to the pedestal. The sign-off's figures are an area of 19679 um2, 1298.6 fF of wiring and 516 devices in LVS.
 
