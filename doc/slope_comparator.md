@@ -115,7 +115,7 @@ The ramp node never enters the channel. It leaves the trunks of the buffer's inp
 
 The mid-scale error within 0.5 LSB (stretch) was met at every corner, and the power-down current at 27 C was 0.050 to 0.052 nA. The extracted spans lie 4.2 to 5.5 % over the schematic ones, because the ramp carries 5.1 % of wiring, and the sizer now designs the ramp current for the extracted ramp, so the schematic alone is 4 to 5 % short. The supply current does not change with extraction, because it is an operating point. The views of commit 7e5513b, sized without the wiring term, also passed (`signoff run signoff/slope_comparator.toml -v -j 4`): spans of 265.7 to 451.2 counts and 506 edges to the trip at ss_hot_rc_high, 5 under the row, which the wiring term moved to 483.
 
-![Ramp and trip of the extracted block at tt for codes 3, 128 and 253, from the end of reset; each code's ramp starts 20 mV under its input and trip falls about 0.4 to 0.5 us after the ramp passes vref](figures/slope_comparator_ramp.png)
+![Ramp and trip of the extracted block at tt for codes 3, 128 and 253, from the end of reset; each code's ramp starts 20 mV under its input and trip falls about half a microsecond after the ramp passes vref](figures/slope_comparator_ramp.png)
 
 The picture was drawn by `tools/slope_waveforms.py --run build/lead_signoff` from the conversion deck of the sign-off run above at tt, run again with the ramp, `bout` and `trip` saved.
 
