@@ -8,7 +8,6 @@ import shutil
 import sys
 import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -385,6 +384,13 @@ class Progress:
             self.done += 1
             self.show()
 
+    def close(self):
+        """End a bar that a terminal redraws, so that what follows starts on its own line."""
+        with self.lock:
+            if getattr(self.stream, "isatty", lambda: False)() and self.done != self.total:
+                self.stream.write("\n")
+                self.stream.flush()
+
 
 def workers(jobs, count):
     wanted = jobs if jobs else (len(os.sched_getaffinity(0)) or 1)
@@ -395,20 +401,16 @@ def workers(jobs, count):
 
 def run_pool(tasks, jobs, progress):
     """Results of the callables in order; at the first failure the waiting tasks are dropped and it is raised."""
-    def wrapped(task):
-        try:
-            return task()
-        finally:
-            progress.step()
+    def counted(task):
+        result = task()
+        progress.step()
+        return result
 
-    with ThreadPoolExecutor(workers(jobs, len(tasks))) as pool:
-        futures = [pool.submit(wrapped, task) for task in tasks]
-        for future in as_completed(futures):
-            if future.exception() is not None:
-                for waiting in futures:
-                    waiting.cancel()
-                raise future.exception()
-        return [future.result() for future in futures]
+    try:
+        return ngspice.pool([lambda task=task: counted(task) for task in tasks], workers(jobs, len(tasks)))
+    except KeyboardInterrupt:
+        progress.close()
+        raise
 
 
 def publish(staging, out, names):
@@ -427,35 +429,38 @@ def characterize(devices, lengths, corners, temperatures, out, jobs=None, comman
     facts = kit_facts(library, command)
     out = Path(out)
     shutil.rmtree(out / "runs", ignore_errors=True)
-    out.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
-    try:
-        sweeps = [(device, corner) for device in devices for corner in corners]
-        decks = pairs.decks if pairs is not None else []
-        progress = Progress(len(sweeps) + len(decks), stream)
+    with ngspice.discarded(out, out / "runs"):
+        out.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
+        try:
+            sweeps = [(device, corner) for device in devices for corner in corners]
+            decks = pairs.decks if pairs is not None else []
+            progress = Progress(len(sweeps) + len(decks), stream)
 
-        def one_sweep(device, corner):
-            raw, figures = sweep(device, corner, lengths, temperatures, library, out / "runs" / archive_name(device, corner))
-            return write_table(raw, device, corner, lengths, temperatures, staging, facts, library), figures
+            def one_sweep(device, corner):
+                folder = out / "runs" / archive_name(device, corner)
+                raw, figures = sweep(device, corner, lengths, temperatures, library, folder)
+                return write_table(raw, device, corner, lengths, temperatures, staging, facts, library), figures
 
-        tasks = [lambda device=device, corner=corner: one_sweep(device, corner) for device, corner in sweeps]
-        tasks += [lambda deck=deck: pairs.run(deck, library, out / "runs") for deck in decks]
-        results = run_pool(tasks, jobs, progress)
-        names = [name for name, _ in results[:len(sweeps)]]
-        figures = {where: junction for where, (_, junction) in zip(sweeps, results[:len(sweeps)])}
+            tasks = [lambda device=device, corner=corner: one_sweep(device, corner) for device, corner in sweeps]
+            tasks += [lambda deck=deck: pairs.run(deck, library, out / "runs") for deck in decks]
+            results = run_pool(tasks, jobs, progress)
+            names = [name for name, _ in results[:len(sweeps)]]
+            figures = {where: junction for where, (_, junction) in zip(sweeps, results[:len(sweeps)])}
 
-        written = [out / f"{name}.npz" for name in names]
-        junction = junction_record(figures, corners, temperatures, junction_length(lengths), facts, library)
-        (staging / f"{JUNCTIONS}.part").write_text(json.dumps(junction, indent=1) + "\n")
-        if decks:
-            record = pairs.fit(results[len(sweeps):], library, facts)
-            (staging / "mismatch.json.part").write_text(json.dumps(record, indent=2) + "\n")
-        publish(staging, out, names)
-        os.replace(staging / f"{JUNCTIONS}.part", out / JUNCTIONS)
-        written.append(out / JUNCTIONS)
-        if decks:
-            os.replace(staging / "mismatch.json.part", out / "mismatch.json")
-            written.append(out / "mismatch.json")
-        return written
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
+            written = [out / f"{name}.npz" for name in names]
+            junction = junction_record(figures, corners, temperatures, junction_length(lengths), facts, library)
+            (staging / f"{JUNCTIONS}.part").write_text(json.dumps(junction, indent=1) + "\n")
+            if decks:
+                record = pairs.fit(results[len(sweeps):], library, facts)
+                (staging / "mismatch.json.part").write_text(json.dumps(record, indent=2) + "\n")
+            with ngspice.held():
+                publish(staging, out, names)
+                os.replace(staging / f"{JUNCTIONS}.part", out / JUNCTIONS)
+                written.append(out / JUNCTIONS)
+                if decks:
+                    os.replace(staging / "mismatch.json.part", out / "mismatch.json")
+                    written.append(out / "mismatch.json")
+            return written
+        finally:
+            shutil.rmtree(staging, ignore_errors=True)

@@ -7,10 +7,11 @@ import sys
 from pathlib import Path
 
 from . import characterize as characterisation
-from . import ota5t
+from . import ngspice, ota5t
 
 BUILD = Path("build")
 LIST_OPTIONS = ("--L", "--temps", "--corners")
+INTERRUPTED = 130
 
 
 class UsageError(Exception):
@@ -238,10 +239,14 @@ def joined(argv):
 def main(argv=None):
     arguments = parser().parse_args(joined(sys.argv[1:] if argv is None else argv))
     try:
-        return arguments.run(arguments)
+        with ngspice.interruptible():
+            return arguments.run(arguments)
     except (UsageError, ota5t.SizesError, ValueError) as error:
         print(f"aal {arguments.command}: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("aal: interrupted; nothing written", file=sys.stderr)
+        return INTERRUPTED
 
 
 if __name__ == "__main__":

@@ -4,7 +4,11 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +23,64 @@ TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
 
 class NgspiceError(RuntimeError):
     """A run that can't be used; the message names the run folder and the cause."""
+
+
+class Interrupted(KeyboardInterrupt):
+    """A run that was refused or ended because the command was interrupted."""
+
+
+class Children:
+    """The ngspice processes running now. Once stopped, every one of them is killed and no new one is started."""
+
+    def __init__(self):
+        # the interrupt handler runs in the main thread, possibly while that thread holds the lock
+        self.lock = threading.RLock()
+        self.running = set()
+        self.stopped = False
+        self.handled = False
+
+    def start(self, command, folder):
+        with self.lock:
+            if self.stopped:
+                raise Interrupted(f"{folder}: not started, the command was interrupted")
+
+            # within interruptible() the child starts with SIGINT blocked, so that a Ctrl-C at the terminal reaches
+            # only this process, whose handler then kills the children that it started
+            mask = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT} if self.handled else set())
+            try:
+                child = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                         stderr=subprocess.PIPE, text=True)
+                self.running.add(child)
+            finally:
+                signal.pthread_sigmask(signal.SIG_SETMASK, mask)
+        return child
+
+    def finish(self, child, folder):
+        """Forget an ended child; raises Interrupted once stopped."""
+        with self.lock:
+            self.running.discard(child)
+        if child.poll() is None:
+            child.kill()
+            child.wait()
+        if self.stopped:
+            raise Interrupted(f"{folder}: ended by an interrupt")
+
+    def stop(self):
+        """Kill the running children and refuse new ones; False if it was stopped already."""
+        with self.lock:
+            if self.stopped:
+                return False
+            self.stopped = True
+            for child in list(self.running):
+                child.kill()
+            return True
+
+    def reset(self):
+        with self.lock:
+            self.stopped = False
+
+
+CHILDREN = Children()
 
 
 def kit_root():
@@ -89,15 +151,99 @@ def run(deck, folder, name="deck.sp"):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / name).write_text(deck)
 
-    done = subprocess.run([executable(), "-b", name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
+    child = CHILDREN.start([executable(), "-b", name], folder)
+    try:
+        stdout, stderr = child.communicate()
+    finally:
+        CHILDREN.finish(child, folder / name)
+    output = stdout + stderr
     (folder / "ngspice.log").write_text(output)
     if errors := error_lines(output):
         raise NgspiceError(f"{folder / name}: ngspice error: {' / '.join(errors[:ERRORS_SHOWN])}")
-    if done.returncode != 0:
-        raise NgspiceError(f"{folder / name}: ngspice exited with status {done.returncode}")
+    if child.returncode != 0:
+        raise NgspiceError(f"{folder / name}: ngspice exited with status {child.returncode}")
     return output
+
+
+def pool(tasks, workers):
+    """Results of the callables in order, run on at most workers threads. At the first failure the tasks not yet
+    begun are dropped and it is raised once the running ones end; an interrupt also kills the running ngspice
+    processes."""
+    failures = []
+
+    def guarded(task):
+        if failures:
+            return None
+        try:
+            return task()
+        except BaseException as error:
+            failures.append(error)
+            raise
+
+    executor = ThreadPoolExecutor(max(1, min(workers, len(tasks))))
+    stopped_here = False
+    try:
+        futures = [executor.submit(guarded, task) for task in tasks]
+        for _ in as_completed(futures):
+            if failures:
+                raise failures[0]
+        return [future.result() for future in futures]
+    except KeyboardInterrupt:
+        stopped_here = CHILDREN.stop()
+        raise
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
+        if stopped_here:
+            CHILDREN.reset()
+
+
+def interrupt(signum, frame):
+    # a second Ctrl-C is ignored, so it can't break off the clean-up of the first
+    if CHILDREN.stop():
+        raise KeyboardInterrupt
+
+
+@contextmanager
+def interruptible():
+    """Within the block a Ctrl-C kills the running ngspice processes, refuses new ones and raises KeyboardInterrupt
+    in the main thread, so that every pool, this module's or a plain ThreadPoolExecutor, drains at once."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    CHILDREN.reset()
+    previous = signal.signal(signal.SIGINT, interrupt)
+    CHILDREN.handled = True
+    try:
+        yield
+    finally:
+        CHILDREN.handled = False
+        signal.signal(signal.SIGINT, previous)
+        CHILDREN.reset()
+
+
+@contextmanager
+def held():
+    """Ignore a Ctrl-C within the block, which moves finished files into place and must not stop half way."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
+@contextmanager
+def discarded(*folders):
+    """Remove those of the folders that did not exist before the block when the block is interrupted."""
+    fresh = [Path(folder) for folder in folders if not Path(folder).exists()]
+    try:
+        yield
+    except KeyboardInterrupt:
+        for folder in fresh:
+            shutil.rmtree(folder, ignore_errors=True)
+        raise
 
 
 def read_raw(path):

@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice, ota5t
@@ -126,17 +125,7 @@ def run_jobs(jobs, workers):
             raise VerifyError(str(error)) from None
         return figures_of(output, wanted, Path(folder) / "deck.sp")
 
-    with ThreadPoolExecutor(max(1, min(workers, len(jobs)))) as pool:
-        futures = [pool.submit(one, job) for job in jobs]
-        results = []
-        for future in futures:
-            error = future.exception()
-            if error is not None:
-                for waiting in futures:
-                    waiting.cancel()
-                raise error
-            results.append(future.result())
-    return results
+    return ngspice.pool([lambda job=job: one(job) for job in jobs], workers)
 
 
 def simulate(folder, corners, netlist, samples, base, workers, fingers=None):
@@ -157,7 +146,8 @@ def simulate(folder, corners, netlist, samples, base, workers, fingers=None):
             number = seed(base, position, sample)
             jobs.append((runs / f"{name}_mc{sample}", bench_deck(benches, "offset", corner, netlist, number), ("vos_mv",)))
             index.append((name, "mc", number))
-    results = run_jobs(jobs, workers)
+    with ngspice.discarded(runs.parent, runs):
+        results = run_jobs(jobs, workers)
 
     found = {corner["name"]: {"offsets": [], "seeds": []} for corner in corners}
     for (name, kind, number), values in zip(index, results):
@@ -273,8 +263,9 @@ def verify(folder, limits, corners, samples, base, extracted=None, workers=None)
     rows = compare(prediction, simulated)
     text = report(prediction, simulated, rows, netlist, samples, base)
     target = folder / "verify" / ("report_extracted.md" if extracted else "report.md")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
+    with ngspice.held():
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
     print(text)
     print(f"report written to {target}")
     misses = [f"verify: miss: {figure.split(' (')[0]} at {corner}: predicted {predicted:.4g}, simulated {value:.4g}, "

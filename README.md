@@ -34,6 +34,8 @@ The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayo
 | `.venv/bin/python -m aal.ramp_capacitance` | compares the ramp capacitance of the slope comparator's extracted netlist (the sign-off's, or `--netlist FILE`) with the kit's hand calculation and the sizer's value, and fails on a missing, extra or swapped MIM unit |
 | `make drc`, `make lvs`, `make pex` | the sign-off's DRC, LVS, and extraction with re-simulation of the specification |
 
+A Ctrl-C stops a command that runs ngspice at once. The queued runs are dropped and the running ngspice processes of the command are killed, then the command prints `aal: interrupted; nothing written` and exits with status 130. The tables and reports of an earlier run are left as they were, and the run folders of an interrupted `aal characterize` or `aal verify` are removed.
+
 The sizer rounds the pair to whole 5 um fingers, a multiple of four a side, and every other width it chooses to the 10 nm grid. `aal layout` draws any device on the kit's 5 nm grid except the pair, whose width and length must be whole multiples of 10 nm so that its rows centre on the grid; a sizes file with a pair off that grid is refused by `aal size`.
 
 ## Layout of the repository
