@@ -1,4 +1,4 @@
-"""Runs the crossing study of ota5t through `signoff sim` on the extracted netlist of a copy of the signed stage.
+"""Runs the crossing study of ota5t or slope_comparator through `signoff sim` on the extracted netlist of copied views.
 
 signed: ac, loop, supply and startup at tt, ss_hot and ff_cold at 1.8 V, in one call. process: the same benches at
 ss_cold (ss -40 C), ff_hot (ff 125 C), sf and fs at -40, 27 and 125 C, tt_cold (-40 C) and tt_hot (125 C), all at
@@ -15,8 +15,18 @@ Every signoff call uses -j 2 and its own --out under build/crossings/runs/, and 
 
 --copy-stage first copies build/ota5t and build/gds/ota5t.gds into build/crossings/stage/, so that a rebuild of
 build/ during the study does not change its inputs; without it the copy already there is studied.
+
+With --block slope_comparator the conversion and supply benches run at the block's locked corners in one call and
+at the crossings of SLOPE_CROSSINGS in another, under build/slope_crossings/runs/, and the section "Crossings" of
+doc/slope_comparator.md is written in place:
+
+    .venv/bin/python tools/crossings.py --block slope_comparator [--copy-block] [--views build]
+
+--copy-block first copies slope_comparator/, gds/slope_comparator.gds and gds/ota5t.gds of the views folder into
+build/slope_crossings/block/; a commit.txt in the views folder names their commit, or else the tree's HEAD does.
 """
 import argparse
+import csv
 import dataclasses
 import hashlib
 import json
@@ -57,6 +67,20 @@ ROW_ORDER = ("gain", "ugf", "offset", "phase_margin", "supply", "startup")
 EDGE_STEP = 20e-6
 EDGE_AGREEMENT = 0.1
 
+SLOPE_LIMITS = "signoff/slope_comparator.limits.toml"
+SLOPE_WORK = Path("build/slope_crossings")
+SLOPE_BLOCK = SLOPE_WORK / "block"
+SLOPE_CONFIG = SLOPE_WORK / "slope_comparator_crossings.toml"
+SLOPE_RUNS = SLOPE_WORK / "runs"
+SLOPE_DOC = "doc/slope_comparator.md"
+SLOPE_VIEWS = ("slope_comparator", "gds/slope_comparator.gds", "gds/ota5t.gds")
+SLOPE_BENCHES = ("conversion", "supply")
+SLOPE_PORTS = "vdd vss vin vref ibias en rst trip"
+SLOPE_ROW_ORDER = ("inl", "dnl_zero", "overflow", "span", "supply")
+SLOPE_SECTION = "Crossings"
+SLOPE_SECTION_BEFORE = "Run time"
+SECTIONS = (None, "low", "high")
+
 SUMMARY_LINE = re.compile(r"^(?P<bench>\w+) (?P<point>\w+(?: \w+=\S+)*)(?P<mismatch> mismatch)?: (?P<values>.+)$")
 ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[\w ]+): (?P<text>.+)$")
 CLOSING_LINE = re.compile(r"^Not a sign-off\. ")
@@ -64,6 +88,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^(?P<name>\w+)=(?:(?P<single>{NUMBER})"
                    rf"|(?P<low>{NUMBER})\.\.(?P<high>{NUMBER})\(sigma (?P<sigma>{NUMBER})\))$")
 SPREAD = re.compile(rf"; 2 values from (?P<low>{NUMBER}) to (?P<high>{NUMBER})(?:, \d+ outside)?$")
+FAILED_RUN = re.compile(r"^(?:\d+ of \d+ runs failed: )?(?P<why>.+); see (?P<log>\S+)$"
+                        r"|^(?P<silent>no line 'name = number' was printed)$")
 PRINTED = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$", re.M)
 
 
@@ -97,6 +123,44 @@ class Case:
     vdd: float
     vcm: float
     figures: dict = dataclasses.field(default_factory=dict)
+    sections: str = None
+    failed: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """A corner of a configuration; sections sets the kit's res and cap sections together, None for typical."""
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    sections: str = None
+
+    def lines(self):
+        if self.sections not in SECTIONS:
+            raise CrossingError(f"corner {self.name}: sections {self.sections!r} is none of low, high or None")
+        if not re.fullmatch(r"\w+", self.name) or self.process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise CrossingError(f"corner {self.name!r}: not a name and process of the kit ({self.process!r})")
+        lines = ["[[corner]]", f'name = "{self.name}"', f'process = "{self.process}"', f"vdd = {self.vdd:g}",
+                 f"temp = {self.temp:g}"]
+        if self.sections:
+            lines += [f'res = "{self.sections}"', f'cap = "{self.sections}"']
+        return lines
+
+
+SLOPE_CROSSINGS = (
+    Corner("ss_cold_rc_low", "ss", -40, 1.8, "low"), Corner("ss_cold", "ss", -40, 1.8),
+    Corner("ss_cold_rc_high", "ss", -40, 1.8, "high"),
+    Corner("ff_hot_rc_low_1v71", "ff", 125, 1.71, "low"), Corner("ff_hot_rc_high_1v71", "ff", 125, 1.71, "high"),
+    Corner("sf_cold_rc_low", "sf", -40, 1.8, "low"), Corner("sf_cold_rc_high", "sf", -40, 1.8, "high"),
+    Corner("sf_room_rc_low", "sf", 27, 1.8, "low"), Corner("sf_room_rc_high", "sf", 27, 1.8, "high"),
+    Corner("sf_hot_rc_low", "sf", 125, 1.8, "low"), Corner("sf_hot_rc_high", "sf", 125, 1.8, "high"),
+    Corner("fs_cold_rc_low", "fs", -40, 1.8, "low"), Corner("fs_cold_rc_high", "fs", -40, 1.8, "high"),
+    Corner("fs_room_rc_low", "fs", 27, 1.8, "low"), Corner("fs_room_rc_high", "fs", 27, 1.8, "high"),
+    Corner("fs_hot_rc_low", "fs", 125, 1.8, "low"), Corner("fs_hot_rc_high", "fs", 125, 1.8, "high"),
+    Corner("tt_cold", "tt", -40, 1.8), Corner("tt_hot", "tt", 125, 1.8),
+    Corner("ss_cold_1v71", "ss", -40, 1.71),
+)
 
 
 # limits
@@ -148,6 +212,12 @@ def misses(rows, figures):
         if least < 0:
             found.append((row, least))
     return found
+
+
+def case_misses(rows, case):
+    """(row, margin) for each row that a case misses, with None for a row whose bench failed to run."""
+    lost = [(row, None) for row in rows if row.bench in case.failed]
+    return lost + misses([row for row in rows if row.bench not in case.failed], case.figures)
 
 
 def worst_case(row, cases):
@@ -250,12 +320,13 @@ def parse_point(text):
     return corner, tuple(sorted(conditions.items()))
 
 
-def parse_output(text):
+def parse_output(text, failed=None):
     """The figures of one `signoff sim` call.
 
     Returns (runs, rows): runs maps (bench, corner, conditions, mismatch) to {figure: value}, and rows maps a row
     name to its line's text. Every line must be a summary line, a row line or the closing line, and the closing
-    line must be there.
+    line must be there. Given a dict as failed, the summary line of a run that failed goes there under its key with
+    the reason, in place of failing the whole output.
     """
     runs, rows, closed = {}, {}, False
     for line in text.splitlines():
@@ -270,8 +341,12 @@ def parse_output(text):
         elif found := SUMMARY_LINE.match(line):
             corner, conditions = parse_point(found["point"])
             key = (found["bench"], corner, conditions, bool(found["mismatch"]))
-            if key in runs:
+            if key in runs or failed is not None and key in failed:
                 raise CrossingError(f"two summary lines for {key}: {line!r}")
+            broken = FAILED_RUN.match(found["values"]) if failed is not None else None
+            if broken and not VALUE.match(found["values"].split(", ")[0]):
+                failed[key] = broken["silent"] or f"{broken['why']} (log {broken['log']})"
+                continue
             try:
                 runs[key] = parse_values(found["values"])
             except CrossingError as error:
@@ -281,6 +356,32 @@ def parse_output(text):
     if not closed:
         raise CrossingError("no closing line 'Not a sign-off.': the call did not finish")
     return runs, rows
+
+
+def read_values(path):
+    """{(row, corner): value} from spec/values.csv of a `signoff sim` call, every value from an extracted netlist."""
+    try:
+        with open(path, newline="") as file:
+            table = list(csv.reader(file))
+    except (OSError, csv.Error) as error:
+        raise CrossingError(f"{path}: no values can be read ({type(error).__name__}: {error})") from None
+    if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise CrossingError(f"{path}: not a table of values, it begins {table[:1]}")
+    values = {}
+    for entry in table[1:]:
+        if len(entry) != 5:
+            raise CrossingError(f"{path}: can't read the line {','.join(entry)!r}")
+        row, where, text, _, netlist = entry
+        if netlist != "layout":
+            raise CrossingError(f"{path}: {row} at {where} comes from the {netlist} netlist, not the extracted one")
+        try:
+            value = float(text)
+        except ValueError:
+            raise CrossingError(f"{path}: {row} at {where} is {text!r}, not a number") from None
+        if not math.isfinite(value) or (row, where) in values:
+            raise CrossingError(f"{path}: {row} at {where} is {text} or is given twice")
+        values[(row, where)] = value
+    return values
 
 
 def figure(runs, bench, corner, conditions=(), name="", mismatch=False):
@@ -305,21 +406,41 @@ def spread(rows, name):
 
 # inputs
 
-def copy_stage():
-    sources = [Path("build/ota5t/ota5t.spice"), Path("build/ota5t/sizing.json"), Path("build/gds/ota5t.gds")]
-    for source in sources:
-        if not source.is_file():
-            raise CrossingError(f"{source} is missing: build/ lacks the signed stage, so there is nothing to copy")
-    if STAGE.exists():
-        shutil.rmtree(STAGE)
-    shutil.copytree("build/ota5t", STAGE / "ota5t")
-    (STAGE / "gds").mkdir(parents=True)
-    shutil.copy2("build/gds/ota5t.gds", STAGE / "gds" / "ota5t.gds")
+def tree_commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     dirty = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain"], capture_output=True,
                            text=True).stdout.strip()
-    if head.returncode == 0:
-        (STAGE / "commit.txt").write_text(head.stdout.strip() + " (with uncommitted changes)" * bool(dirty) + "\n")
+    if head.returncode != 0:
+        return None
+    return head.stdout.strip() + " (with uncommitted changes)" * bool(dirty)
+
+
+def copy_views(root, names, target, required=()):
+    """Copy the files and folders names of root into target, with commit.txt naming the views' commit.
+
+    A commit.txt in root names it; otherwise the tree's HEAD does, as root is then taken to be this tree's build.
+    """
+    root, target = Path(root), Path(target)
+    for name in (*names, *required):
+        if not (root / name).exists():
+            raise CrossingError(f"{root / name} is missing: {root} lacks the signed views, so there is nothing to copy")
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir(parents=True)
+    for name in names:
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        if (root / name).is_dir():
+            shutil.copytree(root / name, target / name)
+        else:
+            shutil.copy2(root / name, target / name)
+    recorded = root / "commit.txt"
+    commit = recorded.read_text().strip() if recorded.is_file() else tree_commit()
+    if commit:
+        (target / "commit.txt").write_text(commit + "\n")
+
+
+def copy_stage():
+    copy_views("build", ("ota5t", "gds/ota5t.gds"), STAGE, required=("ota5t/ota5t.spice", "ota5t/sizing.json"))
 
 
 def read_stage():
@@ -361,36 +482,52 @@ def common_mode_deck(text, vcm):
     return "\n".join(lines) + "\n"
 
 
+def configuration(note, include, name, cells, corners, benches):
+    """The text of a study's configuration: cells and benches as dicts of their keys, corners as Corner."""
+    lines = [f"# {note}", f'include = "{include}"', f'name = "{name}"']
+    for kind, entries in (("cell", cells), ("bench", benches)):
+        for entry in entries:
+            lines += ["", f"[[{kind}]]", *(f'{key} = "{value}"' for key, value in entry.items())]
+        if kind == "cell":
+            for corner in corners:
+                lines += ["", *corner.lines()]
+    return "\n".join(lines) + "\n"
+
+
+def write_validated(path, text):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    done = subprocess.run(["signoff", "validate", str(path)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossingError(f"signoff validate {path} failed: {(done.stdout + done.stderr).strip()}")
+
+
 def write_config(stage, paths):
     DECKS.mkdir(parents=True, exist_ok=True)
-    lines = [f"# written by tools/crossings.py: the signed ota5t stage copied to {STAGE}, with the crossing corners",
-             f'include = "{LIMITS}"', 'name = "ota5t_crossings"', "",
-             "[[cell]]", 'name = "ota5t"', f'layout = "{paths["layout"]}"', f'schematic = "{paths["schematic"]}"',
-             'ports = "vdd vss inp inn out ibias en"']
-    for name, (process, temp) in CROSSINGS.items():
-        lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {stage['vdd']:g}", f"temp = {temp}"]
-    for bench in DECK_BENCHES:
-        lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "{paths[bench]}"']
-        if bench == "noise":
-            lines.append('post = ".venv/bin/python -m aal.noise"')
+    benches = [{"name": bench, "deck": paths[bench]} for bench in DECK_BENCHES]
+    for bench in benches:
+        if bench["name"] == "noise":
+            bench["post"] = ".venv/bin/python -m aal.noise"
     for bench in (*BENCHES, "offset"):
         deck = DECKS / f"{bench}_cm.sp"
         deck.write_text(common_mode_deck(paths[bench].read_text(), stage["vcm"]))
-        lines += ["", "[[bench]]", f'name = "{bench}_cm"', f'deck = "{deck}"']
-    CONFIG.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["signoff", "validate", str(CONFIG)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CrossingError(f"signoff validate {CONFIG} failed: {(done.stdout + done.stderr).strip()}")
+        benches.append({"name": f"{bench}_cm", "deck": deck})
+    cell = {"name": "ota5t", "layout": paths["layout"], "schematic": paths["schematic"],
+            "ports": "vdd vss inp inn out ibias en"}
+    corners = [Corner(name, process, temp, stage["vdd"]) for name, (process, temp) in CROSSINGS.items()]
+    write_validated(CONFIG, configuration(
+        f"written by tools/crossings.py: the signed ota5t stage copied to {STAGE}, with the crossing corners",
+        LIMITS, "ota5t_crossings", [cell], corners, benches))
 
 
 # runs
 
-def signoff_sim(benches, corners, label, at=(), samples=None):
-    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(corners)]
+def signoff_sim(benches, corners, label, at=(), samples=None, config=CONFIG, runs=RUNS, failed=None):
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners)]
     command += [word for name, values in at for word in ("--at", f"{name}={','.join(f'{value:g}' for value in values)}")]
     if samples is not None:
         command += ["--samples", str(samples)]
-    command += ["-j", str(CORES), "--out", str(RUNS / label)]
+    command += ["-j", str(CORES), "--out", str(runs / label)]
     line = shlex.join(command)
     print(f"$ {line}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -400,10 +537,10 @@ def signoff_sim(benches, corners, label, at=(), samples=None):
     if done.returncode not in (0, 1):
         raise CrossingError(f"{line} exited {done.returncode}: {(done.stderr or done.stdout).strip()[-2000:]}")
     try:
-        runs, rows = parse_output(done.stdout)
+        found, rows = parse_output(done.stdout, failed)
     except CrossingError as error:
         raise CrossingError(f"{line}: {error}") from None
-    return line, runs, rows
+    return line, found, rows
 
 
 def case_figures(rows, runs, corner, conditions=(), suffix=""):
@@ -457,12 +594,26 @@ def edge_gain(corner, common_mode):
     return gain_from_steps(below, above, EDGE_STEP)
 
 
-def read_locked_corners():
+def read_corners(path):
+    """The corners of a limits file or configuration, as Corner."""
     try:
-        corners = tomllib.loads(Path(LIMITS).read_text())["corner"]
-        return {entry["name"]: (entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in corners}
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+        corners = []
+        for entry in entries:
+            sections = {entry.get("res"), entry.get("cap")}
+            if len(sections) != 1:
+                raise ValueError(f"corner {entry['name']} sets res {entry.get('res')!r} and cap {entry.get('cap')!r}")
+            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                                  sections.pop()))
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CrossingError(f"{LIMITS}: no corners can be read ({type(error).__name__}: {error})") from None
+        raise CrossingError(f"{path}: no corners can be read ({type(error).__name__}: {error})") from None
+    for corner in corners:
+        corner.lines()
+    return corners
+
+
+def read_locked_corners():
+    return {corner.name: (corner.process, corner.vdd, corner.temp) for corner in read_corners(LIMITS)}
 
 
 def run_study(stage, rows):
@@ -561,11 +712,212 @@ def check_edge(rows, cases, ranges):
             "edge": edge, "gains": gains}
 
 
+# slope comparator
+
+def copy_block(views):
+    copy_views(views, SLOPE_VIEWS, SLOPE_BLOCK, required=("slope_comparator/slope_comparator.spice",
+                                                          "slope_comparator/sizing.json"))
+
+
+def read_block():
+    views = SLOPE_BLOCK / "slope_comparator"
+    paths = {"layout": SLOPE_BLOCK / "gds" / "slope_comparator.gds", "stage": SLOPE_BLOCK / "gds" / "ota5t.gds",
+             "schematic": views / "slope_comparator.spice", "sizing": views / "sizing.json"}
+    paths |= {bench: views / "benches" / f"{bench}.sp" for bench in (*SLOPE_BENCHES, "powerdown")}
+    for path in paths.values():
+        if not path.is_file():
+            raise CrossingError(f"{path} is missing; run with --copy-block to copy the block's views")
+    try:
+        sizing = json.loads(paths["sizing"].read_text())
+        ramp, typical = sizing["ramp"], sizing["corners"]["tt"]
+        described = {"resistor_um": float(ramp["resistor_l_um"]), "ramp_pf": float(ramp["ramp_cap_f"]) * 1e12,
+                     "ramp_na": float(typical["ramp_na"])}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CrossingError(f"{paths['sizing']}: not a sizing of slope_comparator "
+                            f"({type(error).__name__}: {error})") from None
+    commit = SLOPE_BLOCK / "commit.txt"
+    described["commit"] = commit.read_text().strip() if commit.is_file() else "an unrecorded commit"
+    for name in ("layout", "stage", "schematic"):
+        described[f"{name}_sha"] = hashlib.sha256(paths[name].read_bytes()).hexdigest()[:12]
+    return described, paths
+
+
+def write_slope_config(paths):
+    cell = {"name": "slope_comparator", "layout": paths["layout"], "schematic": paths["schematic"],
+            "ports": SLOPE_PORTS}
+    benches = [{"name": "conversion", "deck": paths["conversion"], "post": ".venv/bin/python -m aal.counter"},
+               {"name": "supply", "deck": paths["supply"]}, {"name": "powerdown", "deck": paths["powerdown"]}]
+    write_validated(SLOPE_CONFIG, configuration(
+        f"written by tools/crossings.py: the signed slope_comparator copied to {SLOPE_BLOCK}, with the crossings",
+        SLOPE_LIMITS, "slope_comparator_crossings", [cell], SLOPE_CROSSINGS, benches))
+
+
+def slope_case(group, corner, rows, runs, failed, values):
+    """A case from one call at a corner, each figure from its values table; a failed run leaves its rows without
+    figures, as misses.
+
+    The summary line rounds to five digits and the table does not, so the table gives the figure and the summary
+    line must agree with it.
+    """
+    case = Case(group, corner.name, corner.name, corner.process, corner.temp, corner.vdd, None,
+                sections=corner.sections)
+    for bench in {row.bench for row in rows}:
+        if (bench, corner.name, (), False) in failed:
+            case.failed[bench] = failed[(bench, corner.name, (), False)]
+    for row in rows:
+        if row.bench in case.failed:
+            continue
+        printed = figure(runs, row.bench, corner.name, (), row.figure)
+        if (row.name, corner.name) not in values:
+            raise CrossingError(f"the values table holds no {row.name} at {corner.name}")
+        value = values[(row.name, corner.name)]
+        if differing({row.name: printed}, {row.name: value}):
+            raise CrossingError(f"{row.name} at {corner.name} is {value:g} in the values table and {printed:g} "
+                                "on the summary line")
+        case.figures[row.name] = value
+    return case
+
+
+def run_slope_study(rows):
+    calls, cases = {}, []
+    for group, corners in (("signed", read_corners(SLOPE_LIMITS)), ("crossings", SLOPE_CROSSINGS)):
+        failed = {}
+        calls[group], runs, _ = signoff_sim(SLOPE_BENCHES, [corner.name for corner in corners], group,
+                                            config=SLOPE_CONFIG, runs=SLOPE_RUNS, failed=failed)
+        values = read_values(SLOPE_RUNS / group / "spec" / "values.csv")
+        cases += [slope_case(group, corner, rows, runs, failed, values) for corner in corners]
+    return calls, cases
+
+
+def place_section(document, section, before=None):
+    """The document with the section of the same heading replaced in place, or else put in before the heading
+    named before, or else at the end."""
+    body = section.strip("\n").splitlines()
+    if not body or not re.fullmatch(r"## \S.*", body[0]):
+        raise CrossingError(f"a section must begin with a heading '## TITLE', and this one begins {body[:1]}")
+    lines = document.rstrip("\n").splitlines()
+    starts = [index for index, line in enumerate(lines) if line.rstrip() == body[0]]
+    if len(starts) > 1:
+        raise CrossingError(f"the document holds {len(starts)} sections {body[0]!r}")
+    if starts:
+        start = starts[0]
+        end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("## ")), len(lines))
+        lines[start:end] = body + [""] * (end < len(lines))
+    else:
+        heading = next((index for index, line in enumerate(lines) if before and line.rstrip() == f"## {before}"), None)
+        if heading is None:
+            lines += ["", *body]
+        else:
+            lines[heading:heading] = [*body, ""]
+    return "\n".join(lines) + "\n"
+
+
+def sections_text(sections):
+    return sections or "typical"
+
+
+def slope_cell(row, case, marked):
+    if row.bench in case.failed:
+        return "run failed"
+    text = shown(row, case.figures[row.name])
+    return f"**{text}**" if marked else text
+
+
+def slope_table(rows, cases, worst=None, first="Crossing"):
+    """One line per case with its corner and every row's figure; the case of worst[row.name] is set in bold."""
+    worst = worst or {}
+    heads = [first, "Process", "Temperature (C)", "Supply (V)", "Sections (res, cap)",
+             *(f"{SLOPE_HEADINGS[row.name]}, {row.limit}" for row in rows)]
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    for case in cases:
+        cells = [case.name, case.process, f"{case.temp:g}", f"{case.vdd:g}", sections_text(case.sections),
+                 *(slope_cell(row, case, worst.get(row.name) is case) for row in rows)]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def slope_worst(rows, cases):
+    """{row name: (case, margin)} over the cases whose bench ran; a row that no case measured is left out."""
+    found = {}
+    for row in rows:
+        measured = [case for case in cases if row.bench not in case.failed]
+        if measured:
+            found[row.name] = worst_case(row, measured)
+    return found
+
+
+def slope_miss_table(rows, cases):
+    lines = ["| Crossing | Row | Figure | Limit | Short by |", "|---|---|---|---|---|"]
+    for case in cases:
+        for row, value in case_misses(rows, case):
+            if value is None:
+                lines.append(f"| {case.name} | {row.name} | run failed: {case.failed[row.bench]} | {row.limit} | |")
+                continue
+            lines.append(f"| {case.name} | {row.name} | {shown(row, case.figures[row.name])} {row.unit} | "
+                         f"{row.limit} | {amount(row, value)} |")
+    return lines
+
+
+def slope_section(block, rows, calls, cases, command_line):
+    crossings = [case for case in cases if case.group == "crossings"]
+    signed = [case for case in cases if case.group == "signed"]
+    failing = [case for case in crossings if case_misses(rows, case)]
+    worst = slope_worst(rows, crossings)
+    known = {row.name: row for row in rows}
+    out = [f"## {SLOPE_SECTION}", "",
+           "The conversion and supply benches were run once, outside CI, on the extracted netlist of the signed "
+           "block at the crossings of process, temperature, supply and the kit's resistor and capacitor sections "
+           f"that the specification's ranges allow. The views are those of commit {block['commit']}. Their "
+           f"resistor is {block['resistor_um']:g} um long, and the ramp of {block['ramp_pf']:.3f} pF is charged by "
+           f"{block['ramp_na']:.1f} nA at tt. The views were copied to "
+           f"`{SLOPE_BLOCK}/` (layout SHA-256 beginning {block['layout_sha']}, stage layout {block['stage_sha']}, "
+           f"netlist {block['schematic_sha']}) before the runs, so that a rebuild of `build/` cannot change them. "
+           f"The study's configuration `{SLOPE_CONFIG}` includes the locked limits, adds the crossings as corners "
+           "of their own, and points the cell and the benches at the copy. Every binding row of the locked limits is "
+           "judged at every crossing, and the stretch rows are left out. Every figure below comes from "
+           f"`{command_line}` through the two calls listed at the end of this section, each with `-j {CORES}`.", ""]
+    if failing:
+        text = (f"{len(failing)} of the {len(crossings)} crossings miss a binding row, and "
+                f"{len(crossings) - len(failing)} meet every binding row. The misses are listed below the table.")
+    else:
+        text = f"All {len(crossings)} crossings meet every binding row."
+    if worst:
+        name, (case, value) = min(worst.items(), key=lambda item: relative(known[item[0]], item[1][1]))
+        row = known[name]
+        text += (f" The least margin is that of {name} at {case.name}, {shown(row, case.figures[name])} {row.unit} "
+                 f"against {row.limit} {row.unit}, {amount(row, value, 'or {share}')} "
+                 f"{'inside' if value >= 0 else 'outside'} the limit.")
+    out += [text + " The figure with the least margin of each row is set in bold.", "",
+            "| Row | Limit | Crossing with the least margin | Figure | Margin |", "|---|---|---|---|---|"]
+    for row in rows:
+        if row.name not in worst:
+            out.append(f"| {row.name} | {row.limit} {row.unit} | no crossing ran its bench | | |")
+            continue
+        case, value = worst[row.name]
+        out.append(f"| {row.name} | {row.limit} {row.unit} | {case.name} | {shown(row, case.figures[row.name])} "
+                   f"{row.unit} | {'-' * (value < 0)}{amount(row, value)} |")
+    out += ["", *slope_table(rows, crossings, {name: case for name, (case, _) in worst.items()}), ""]
+    if failing:
+        out += ["The crossings below miss these rows:", "", *slope_miss_table(rows, failing), ""]
+    text = "The same copy gave these figures at the locked corners of the specification."
+    if lost := [case for case in signed if case_misses(rows, case)]:
+        text += f" {len(lost)} of them miss a binding row there, listed after the table."
+    out += [text, "", *slope_table(rows, signed, first="Corner"), ""]
+    if lost:
+        out += [*slope_miss_table(rows, lost), ""]
+    out += ["| Corners | Command |", "|---|---|",
+            f"| locked | `{calls['signed']}` |", f"| crossings | `{calls['crossings']}` |", ""]
+    return "\n".join(out)
+
+
 # document
 
-DIGITS = {"gain": 2, "ugf": 2, "phase_margin": 1, "supply": 2, "startup": 2, "offset": 2}
+DIGITS = {"gain": 2, "ugf": 2, "phase_margin": 1, "supply": 2, "startup": 2, "offset": 2,
+          "inl": 3, "dnl_zero": 4, "overflow": 0, "span": 1}
 HEADINGS = {"gain": "Gain (dB)", "ugf": "UGF (MHz)", "phase_margin": "PM (deg)", "supply": "Supply (uA)",
             "startup": "Start-up (us)", "offset": "Offset -/+ 3 sigma (mV)"}
+SLOPE_HEADINGS = {"inl": "Mid-scale error (LSB)", "dnl_zero": "Step near zero (LSB)",
+                  "overflow": "Edges to the trip at code 253", "span": "Span (counts)", "supply": "Supply current (uA)"}
 GROUP_TITLES = {"signed": "Signed corners", "process": "Process and temperature crossings",
                 "low_supply": "Low supply", "common_mode": "Input common mode"}
 
@@ -615,12 +967,12 @@ def miss_table(rows, cases):
     return lines
 
 
-def ordered(rows):
+def ordered(rows, order=ROW_ORDER):
     known = {row.name: row for row in rows}
-    extra = [row for row in rows if row.name not in ROW_ORDER]
+    extra = [row for row in rows if row.name not in order]
     if extra:
         raise CrossingError(f"the study has no bench for the binding row {extra[0].name}")
-    return [known[name] for name in ROW_ORDER if name in known]
+    return [known[name] for name in order if name in known]
 
 
 def relative(row, value):
@@ -821,13 +1173,57 @@ def render(stage, rows, calls, cases, ranges, edge, command_line):
                       *runs_section(calls, command_line)])
 
 
+def pinned(command_line):
+    """The command line as run, with the cores it was pinned to when it was pinned."""
+    cores = sorted(os.sched_getaffinity(0))
+    if len(cores) >= (os.cpu_count() or 0):
+        return command_line
+    return f"taskset -c {','.join(map(str, cores))} {command_line}"
+
+
+def slope_main(args, command_line):
+    if args.copy_block:
+        copy_block(args.views)
+    block, paths = read_block()
+    write_slope_config(paths)
+    rows = ordered(binding_rows(SLOPE_LIMITS), SLOPE_ROW_ORDER)
+    calls, cases = run_slope_study(rows)
+    section = slope_section(block, rows, calls, cases, pinned(command_line))
+    doc = Path(args.doc or SLOPE_DOC)
+    try:
+        document = doc.read_text()
+    except OSError as error:
+        raise CrossingError(f"{doc}: {error}") from None
+    return section, doc, place_section(document, section, SLOPE_SECTION_BEFORE), {
+        "block": block, "calls": calls, "cases": [dataclasses.asdict(case) for case in cases]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--block", choices=("ota5t", "slope_comparator"), default="ota5t", help="the block studied")
     parser.add_argument("--copy-stage", action="store_true", help="copy build/ota5t and build/gds/ota5t.gds first")
-    parser.add_argument("--doc", default="doc/crossings.md", help="where the tables and the summary go")
+    parser.add_argument("--copy-block", action="store_true", help="with slope_comparator: copy its views first")
+    parser.add_argument("--views", default="build", help="with --copy-block: the folder that holds the views")
+    parser.add_argument("--doc", help="where the tables and the summary go (default doc/crossings.md, or the "
+                                      "section Crossings of doc/slope_comparator.md)")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
     command_line = shlex.join([".venv/bin/python", "tools/crossings.py", *(sys.argv[1:] if argv is None else argv)])
+    if args.block == "slope_comparator":
+        if args.copy_stage:
+            parser.error("--copy-stage copies the ota5t stage; the slope comparator takes --copy-block")
+        try:
+            section, doc, document, record = slope_main(args, command_line)
+        except CrossingError as error:
+            print(f"crossings: error: {error}", file=sys.stderr)
+            return 2
+        print()
+        print(section)
+        doc.write_text(document)
+        (SLOPE_WORK / "results.json").write_text(json.dumps(record, indent=1))
+        return 0
+    if args.copy_block:
+        parser.error("--copy-block copies the slope comparator; the stage takes --copy-stage")
     try:
         if args.copy_stage:
             copy_stage()
@@ -843,7 +1239,7 @@ def main(argv=None):
         return 2
     print()
     print(text)
-    Path(args.doc).write_text(text)
+    Path(args.doc or "doc/crossings.md").write_text(text)
     (WORK / "results.json").write_text(json.dumps({
         "stage": stage, "calls": calls, "ranges": ranges, "cases": [dataclasses.asdict(case) for case in cases],
         "edge": edge and {**edge, "gains": {f"{step:g}": pair for step, pair in edge["gains"].items()}}}, indent=1))
