@@ -107,3 +107,11 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - serious
      - The ramp never enters the met4 channel: it leaves the buffer and the device cell at their bottom edges and runs on one met4 bar to the MIM row, crossed only by the ``vss`` and ``rst`` stubs to the bottom plates; in the device cell its trunk stands beside ``vss`` and its tracks are the lowest of their rows.
      - ``python -m aal.ramp_capacitance`` on the extraction of commit 52a8c82: 0.099 fF to ``trip``, 0.058 fF to ``en``, 0.057 fF to ``en_b``, and 2.63 fF to ``rst``, which falls before every conversion and adds to the pedestal; the units and their top plates as sized.
+   * - A minimum inverter conducts while ``out`` is held high after a trip, because the stage's output stops near its tail voltage (finding 24). With a 0.84/0.15 um pull-up the extracted block drew 28.31, 28.09 and 28.51 uA at ss_hot, ss_hot_rc_low and ss_hot_rc_high from 0.25 to 1.25 us after the trip, 3.6 to 4.2 uA of it in the pull-up.
+     - serious
+     - The inverter's pull-up is a weak long pfet of 0.42/1 um (``INVERTER_PULLUP``), which puts its switching point at 0.68 to 0.79 V, under the stage's high output at every corner. ``trip`` falls in 41 to 79 ns, and every trip comes 0.04 to 0.14 us earlier, which takes one or two edges off the full-scale count.
+     - The ``tripped`` bench, ``signoff sim signoff/slope_comparator.toml tripped -j 2`` on the extracted netlist of this change: 23.77 to 24.49 uA at the nine corners, the pull-up's share at most 9.8 nA in a schematic copy of the bench (``doc/slope_comparator.md``); ``signoff run signoff/slope_comparator.toml -v -j 2`` of this change, SIGNOFF PASS; ``tests/test_slope_comparator.py`` (the pull-up in the netlist, the tripped supply equal to its branches at tt).
+   * - The ramp buffer, not the stage, sets the converter's offset (finding 25).
+     - serious
+     - None in this block. The datasheet defines the offset as ``vref`` minus the ramp at the trip of the code-128 input, split into the buffer's share (``bout`` minus the ramp) and the stage's (``vref`` minus ``bout``), for the tile's calibration to cover.
+     - ``signoff sim signoff/slope_comparator.toml offset --corner tt --samples 20 -j 2`` on the extracted netlist of this change and ``python -m aal.slope_offset`` on its runs: offset -4.52 mV mean and 3.41 mV sigma (-11.24 to 2.09 mV), buffer's share sigma 3.43 mV, stage's 0.71 mV (``doc/slope_comparator.md``); ``tests/test_slope_comparator.py`` (a 5 mV shift in the buffer moves its share and the offset by -5.0 mV and the stage's share by 0.002 mV).

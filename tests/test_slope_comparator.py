@@ -282,3 +282,188 @@ def test_a_bad_wiring_file_is_refused(tmp_path, capsys, text, words):
     assert size(spec, tmp_path, tmp_path / "out") == 2
     assert words in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+from aal import slope_offset
+
+
+def test_the_tile_benches_are_written_with_their_probes(sized):
+    converter = slope_comparator.read_spec(ROOT / "specs" / "slope_comparator.toml")["converter"]
+    conversion = (sized / "benches" / "conversion.sp").read_text()
+    bound = float(re.search(r"(?m)^tran 4n (\S+)u 0 4n$", conversion).group(1))
+
+    tripped = (sized / "benches" / "tripped.sp").read_text()
+    assert tripped.startswith("* slope_comparator supply current with out high after the trip at code 1\n")
+    assert "vvin vin 0 0.5490234\n" in tripped and "vrst rst 0 pulse({vdd} 0 4.1u " in tripped
+    assert "save v(rst) v(trip) v(xdut.out) i(vdd)\n" in tripped
+    assert f"tran 4n {bound + slope_comparator.TRIPPED_WINDOW_US[1]:.2f}u 0 4n\n" in tripped
+    assert "let held_from = t_trip + 0.25e-6\nlet held_to = t_trip + 1.25e-6\n" in tripped
+    assert "meas tran idd_held avg i(vdd) from=$&held_from to=$&held_to\n" in tripped
+    assert "meas tran out_held min v(xdut.out) from=$&held_from to=$&held_to\n" in tripped
+    assert re.search(r"(?m)^print idd_tripped_ua\nprint out_tripped_v$", tripped)
+    assert "stop when" not in tripped
+
+    offset = (sized / "benches" / "offset.sp").read_text()
+    assert offset.startswith("* slope_comparator offset at the code-128 input")
+    assert f"vvin vin 0 {converter['vref'] - 128 * 0.25 / 256:.7f}\n" in offset
+    assert re.search(r"(?m)^alter vvin dc=0\.55\nop\nlet buffer_dc_mv = \(v\(xdut\.bout\) - v\(xdut\.ramp\)\)\*1e3$", offset)
+    assert "save v(rst) v(trip) v(xdut.ramp) v(xdut.bout)\nstop when v(trip) < 0.9\n" in offset
+    for net in ("ramp", "bout"):
+        assert f"find v(xdut.{net}) when v(trip)=0.9 fall=1 from=4.1u\n" in offset
+    for name in ("buffer_dc_mv", "offset_mv", "buffer_mv", "stage_mv"):
+        assert re.search(rf"(?m)^print {name}$", offset)
+
+
+def test_the_inverter_pull_up_is_weak_and_long(sized):
+    devices = {device[0]: device for group in slope_comparator.block_devices(8).values() for device in group}
+    assert devices["mtp"][6:] == (0.42, 1.0) and devices["mtn"][6:] == (0.42, 0.15)
+    netlist = (sized / "slope_comparator.spice").read_text()
+    assert "\nxmtp trip out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1\n" in netlist
+
+
+INSTANCES = {"ota5t": "xstage.", "rampbuf": "xbuf.", "regota": "xreg.", "slope_comparator": ""}
+
+
+def supply_branches(netlist):
+    """{subcircuit: the devices whose source is vdd, as paths under xdut}."""
+    found = {}
+    for name, prefix in INSTANCES.items():
+        body = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}$", netlist).group(0)
+        found[name] = [f"{prefix}{line.split()[0]}" for line in body.splitlines()
+                       if line.startswith("xm") and line.split()[3] == "vdd"]
+    return found
+
+
+def test_the_tripped_supply_is_the_sum_of_its_branches_at_tt(sized, tmp_path):
+    branches = supply_branches((sized / "slope_comparator.spice").read_text())
+    assert "xmtp" in branches["slope_comparator"] and len(branches["rampbuf"]) == 2 and len(branches["regota"]) == 1
+    branches["inverter"] = [branches["slope_comparator"].pop(branches["slope_comparator"].index("xmtp"))]
+    current = {name: [f"@m.xdut.{device}.msky130_fd_pr__pfet_01v8[id]" for device in devices]
+               for name, devices in branches.items()}
+    lines = ["save " + " ".join(vector for vectors in current.values() for vector in vectors)]
+    for name, vectors in current.items():
+        lines += [f"let {name}_branch = " + " + ".join(vectors),
+                  f"meas tran {name}_held avg {name}_branch from=$&held_from to=$&held_to", f"print {name}_held"]
+    bench = (sized / "benches" / "tripped.sp").read_text().split("\n", 1)[1]
+    bench = bench.replace("i(vdd)\n", "i(vdd)\n" + lines[0] + "\n", 1)
+    bench = bench.replace("print out_tripped_v\n", "print out_tripped_v\n" + "\n".join(lines[1:]) + "\n")
+    output = ngspice.run(deck_at_tt(sized, bench), tmp_path / "tripped", "tripped.sp")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)}
+    total = sum(found[f"{name}_held"] for name in current) * 1e6
+    assert found["idd_tripped_ua"] == pytest.approx(total, rel=2e-3)
+    assert 20 < found["idd_tripped_ua"] < 26
+    assert found["ota5t_held"] > 8 * found["rampbuf_held"] > 0
+    assert abs(found["inverter_held"]) < 20e-9 and found["out_tripped_v"] > 1.2
+
+
+def test_a_tripped_run_that_never_trips_prints_no_supply(sized, tmp_path):
+    bench = (sized / "benches" / "tripped.sp").read_text()
+    title, body = bench.split("\n", 1)
+    folder = tmp_path / "flat"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    stand_in = STAND_IN.replace("{current}", "0")
+    (folder / "tripped.sp").write_text(f"{title}\n.param vdd=1.8\n{stand_in}{body.replace('v(xdut.out)', 'v(trip)')}")
+    done = subprocess.run([ngspice.executable(), "-b", "tripped.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=300)
+    assert re.search(r"(?m)^\s*meas tran t_trip .* failed!$", done.stdout + done.stderr)
+    assert not re.search(r"(?m)^idd_tripped_ua\s*=", done.stdout)
+
+
+def offset_run(sized, folder, shift_mv=None):
+    netlist = (sized / "slope_comparator.spice").read_text()
+    if shift_mv is not None:
+        line = "xbuf vdd vss ramp bout bout ibias en_b rampbuf\n"
+        assert line in netlist
+        netlist = netlist.replace(line, f"xbuf vdd vss ramp shifted bout ibias en_b rampbuf\nvshift shifted bout {shift_mv}m\n")
+    folder.mkdir()
+    (folder / "slope_comparator.spice").write_text(netlist)
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    bench = (sized / "benches" / "offset.sp").read_text().split("\n", 1)[1]
+    (folder / "offset.sp").write_text(deck_at_tt(folder, bench))
+    # ngspice.run takes the bench's stop at the trip for an interrupted run, so ngspice is called here
+    done = subprocess.run([ngspice.executable(), "-b", "offset.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=600)
+    assert "condition met: stop" in done.stdout + done.stderr
+    return slope_offset.read_sample(done.stdout, str(folder))
+
+
+def test_an_offset_put_into_the_buffer_is_its_share_alone(sized, tmp_path):
+    plain = offset_run(sized, tmp_path / "plain")
+    shifted = offset_run(sized, tmp_path / "shifted", 5)
+    # the buffer lags the rising ramp, so its share at the trip lies under its offset at dc
+    assert -2 < plain["buffer_mv"] - plain["buffer_dc_mv"] < -0.1
+    assert shifted["buffer_dc_mv"] - plain["buffer_dc_mv"] == pytest.approx(-5, abs=0.1)
+    assert shifted["buffer_mv"] - plain["buffer_mv"] == pytest.approx(-5, abs=0.2)
+    assert shifted["offset_mv"] - plain["offset_mv"] == pytest.approx(-5, abs=0.3)
+    assert shifted["stage_mv"] == pytest.approx(plain["stage_mv"], abs=0.3)
+
+
+def sample_logs(folder, rows):
+    for name, values in rows.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    return folder
+
+
+def sample(offset, buffer, dc=None):
+    return {"buffer_dc_mv": buffer + 0.5 if dc is None else dc, "offset_mv": offset, "buffer_mv": buffer,
+            "stage_mv": round(offset - buffer, 6)}
+
+
+def test_the_offset_summary_against_a_hand_calculation(tmp_path, capsys):
+    folder = sample_logs(tmp_path, {"tt_sample_1": sample(1.0, 2.0), "tt_sample_2": sample(-3.0, -1.0),
+                                    "tt_sample_10": sample(5.0, 3.0)})
+    assert slope_offset.main([str(folder)]) == 0
+    printed = capsys.readouterr().out
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", printed)}
+    assert found["offset_mean_mv"] == pytest.approx(1.0) and found["offset_sigma_mv"] == pytest.approx(4.0)
+    assert found["buffer_mean_mv"] == pytest.approx(4 / 3, rel=1e-5) and found["stage_mean_mv"] == pytest.approx(-1 / 3, rel=1e-5)
+    assert found["buffer_lag_mean_mv"] == pytest.approx(-0.5) and found["buffer_lag_sigma_mv"] == pytest.approx(0, abs=1e-9)
+    assert found["offset_worst_mv"] == 5.0 and "worst sample: tt_sample_10" in printed
+    assert [line.split()[0] for line in printed.splitlines()[1:4]] == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_offset_is_the_farthest_from_zero_in_either_order(order):
+    samples = dict(list({"a": sample(3.0, 1.0), "b": sample(-4.0, -1.0)}.items())[::order])
+    found, worst = slope_offset.summary(samples)
+    assert worst == "b" and found["offset_worst_mv"] == -4.0
+
+
+@pytest.mark.parametrize("gap, fails", [(0.0049, False), (0.0051, True), (-0.0051, True)])
+def test_shares_that_miss_the_offset_just_past_the_tolerance_fail(gap, fails):
+    text = "offset_mv = 1.0\nbuffer_mv = 0.4\nstage_mv = {}\nbuffer_dc_mv = 0.9\n".format(0.6 - gap)
+    if fails:
+        with pytest.raises(slope_offset.OffsetError, match="shares miss the offset"):
+            slope_offset.read_sample(text, "run.log")
+    else:
+        assert slope_offset.read_sample(text, "run.log")["stage_mv"] == pytest.approx(0.6 - gap)
+
+
+def test_one_sample_gives_no_sigma_and_two_do(tmp_path, capsys):
+    assert slope_offset.main([str(sample_logs(tmp_path / "one", {"tt_sample_1": sample(1.0, 2.0)}))]) == 1
+    assert "1 sample runs, a sigma needs at least 2" in capsys.readouterr().err
+    two = sample_logs(tmp_path / "two", {"tt_sample_1": sample(1.0, 2.0), "tt_sample_2": sample(2.0, 2.0)})
+    assert slope_offset.main([str(two)]) == 0
+
+
+@pytest.mark.parametrize("text, words", [
+    ("offset_mv = 1\nbuffer_mv = 0.5\nbuffer_dc_mv = 0.7\n", "no stage_mv; the run did not trip"),
+    ("offset_mv = 1\nbuffer_mv = 0.5.1\nstage_mv = 0.5\nbuffer_dc_mv = 0.7\n", "buffer_mv = 0.5.1 is not a number"),
+    ("offset_mv = nan\nbuffer_mv = 0.5\nstage_mv = 0.5\nbuffer_dc_mv = 0.7\n", "offset_mv is nan"),
+    ("offset_mv = 1\noffset_mv = 1\nbuffer_mv = 0.5\nstage_mv = 0.5\nbuffer_dc_mv = 0.7\n", "offset_mv is printed twice"),
+    ("", "no offset_mv"),
+])
+def test_a_missing_or_garbled_sample_fails(tmp_path, capsys, text, words):
+    folder = sample_logs(tmp_path, {"tt_sample_1": sample(1.0, 2.0)})
+    (folder / "tt_sample_2").mkdir()
+    (folder / "tt_sample_2" / "run.log").write_text(text)
+    assert slope_offset.main([str(folder)]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_a_missing_folder_fails(tmp_path, capsys):
+    assert slope_offset.main([str(tmp_path / "nokit")]) == 1
+    assert "no such folder" in capsys.readouterr().err
+    assert slope_offset.main([]) == 2

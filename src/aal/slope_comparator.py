@@ -17,8 +17,11 @@ PINS = (
     ("vdd", "inout", "top"), ("vss", "inout", "bottom"), ("vin", "input", "left"), ("vref", "input", "left"),
     ("ibias", "input", "left"), ("en", "input", "left"), ("rst", "input", "left"), ("trip", "output", "right"),
 )
-BENCHES = ("conversion", "supply", "powerdown")
+BENCHES = ("conversion", "supply", "powerdown", "tripped", "offset")
 CODES = (1, 3, 128, 253)
+# after the trip at code 1, the supply is averaged over this window, in us from the fall of trip
+TRIPPED_WINDOW_US = (0.25, 1.25)
+OFFSET_CODE = 128
 VDD = 1.8
 MIM_UM = 0.01
 SQUARE_UM = 100.0
@@ -31,6 +34,9 @@ AMPLIFIERS = {
 TAIL_UNIT = {"w": 2.0, "l": 2.0}
 SWITCH_UNIT = {"w": 1.0, "l": 0.15}
 SMALL = {"w": 0.42, "l": 0.15}
+# the stage's high output stops near its tail voltage (about 1.2 V at ss 125 C), so a weak long pull-up keeps the
+# inverter's trip point below it and the inverter off after the trip
+INVERTER_PULLUP = {"w": 0.42, "l": 1.0}
 PASS = {"w": 4.0, "l": 1.0}
 RESISTOR_SEGMENTS = 6
 RAMP_CHECK_A = 1e-9
@@ -254,6 +260,7 @@ def amplifier_devices(sizes):
 def block_devices(mirror_ratio):
     """The block's own transistors by group, as (name, kind, drain, gate, source, bulk, w, l)."""
     small, wide = (SMALL["w"], SMALL["l"]), (2 * SMALL["w"], SMALL["l"])
+    pullup = (INVERTER_PULLUP["w"], INVERTER_PULLUP["l"])
     unit = (TAIL_UNIT["w"], TAIL_UNIT["l"])
     return {
         "enable inverter": [("mip", "p", "en_b", "en", "vdd", "vdd", *wide), ("min", "n", "en_b", "en", "vss", "vss", *small)],
@@ -266,7 +273,7 @@ def block_devices(mirror_ratio):
         "ramp mirror and reset": [("mro", "p", "ramp", "rg", "vdd", "vdd", *unit),
                                   ("msw", "n", "ramp", "rst", "vin", "vss", 1.0, 0.15)],
         "output held low in reset, and the inverter": [
-            ("mcr", "n", "out", "rst", "vss", "vss", *small), ("mtp", "p", "trip", "out", "vdd", "vdd", *wide),
+            ("mcr", "n", "out", "rst", "vss", "vss", *small), ("mtp", "p", "trip", "out", "vdd", "vdd", *pullup),
             ("mtn", "n", "trip", "out", "vss", "vss", *small)],
     }
 
@@ -328,8 +335,12 @@ def write_views(spec, stage_sizes, design, corners, record, folder):
     for code in CODES:
         bound = converter["stop_ratio"] * (converter["pedestal_mv"] * 1e-3 + code * lsb) / slowest * 1e6
         inputs.append({"code": code, "vin": f"{converter['vref'] - code * lsb:.7f}", "stop_us": f"{release + bound:.2f}"})
+    first, at_offset = inputs[0], next(entry for entry in inputs if entry["code"] == OFFSET_CODE)
+    tripped = {"from_us": f"{TRIPPED_WINDOW_US[0]:g}", "to_us": f"{TRIPPED_WINDOW_US[1]:g}",
+               "stop_us": f"{float(first['stop_us']) + TRIPPED_WINDOW_US[1]:.2f}"}
     benches = {name: environment.get_template(f"slope_{name}.sp.j2").render(
-        vref=converter["vref"], release_us=f"{release:g}", inputs=inputs, reset_us=f"{converter['reset_us']:g}")
+        vref=converter["vref"], release_us=f"{release:g}", inputs=inputs, reset_us=f"{converter['reset_us']:g}",
+        tripped=tripped, offset=at_offset)
         for name in BENCHES}
     pins = "# name direction side\n" + "".join(f"{name} {direction} {side}\n" for name, direction, side in PINS)
     files = {f"{CELL}.spice": netlist, f"{CELL}.pins": pins, "sizing.json": json.dumps(record, indent=1) + "\n"}

@@ -158,6 +158,60 @@ A sign-off of the views before this change (2.2 us reset, every run to 31 us) at
 
 The gain-error stretch row stays unmet: an untrimmed span that keeps 200 counts at the fastest corner is 34 % long at tt. The predicted spans of `aal size slope-comparator` (330.0, 328.9, 330.6, 247.4, 426.4, 248.7, 424.0, 426.6 and 330.7 counts in the order above) lie 1.2 to 2.1 % under the simulated ones, because the prediction leaves out the buffer's input capacitance and the resistor's own capacitance. The predicted supply lies 0.02 to 0.30 uA under the simulated one.
 
+## Crossings
+
+The conversion and supply benches were run once, outside CI, on the extracted netlist of the signed block at the crossings of process, temperature, supply and the kit's resistor and capacitor sections that the specification's ranges allow. The views are those of commit a232f50 (written by `aal size slope-comparator` and `aal layout slope-comparator` of that commit's sources into `build/slope_crossings/views/`, because `build/` then held views of uncommitted changes). Their resistor is 144.42 um long, and the ramp of 4.134 pF is charged by 65.1 nA at tt. The views were copied to `build/slope_crossings/block/` (layout SHA-256 beginning e95da0631781, stage layout e380ff0ff0f3, netlist 878b3c9f6212) before the runs, so that a rebuild of `build/` cannot change them. The study's configuration `build/slope_crossings/slope_comparator_crossings.toml` includes the locked limits, adds the crossings as corners of their own, and points the cell and the benches at the copy. Every binding row of the locked limits is judged at every crossing, and the stretch rows are left out. Every figure below comes from `taskset -c 6,7 .venv/bin/python tools/crossings.py --block slope_comparator --copy-block --views build/slope_crossings/views` through the two calls listed at the end of this section, each with `-j 2`.
+
+All 20 crossings meet every binding row. The least margin is that of overflow at fs_hot_rc_high, 500 counts against <= 511 counts, 11 counts or 2.2 % inside the limit. The figure with the least margin of each row is set in bold.
+
+| Row | Limit | Crossing with the least margin | Figure | Margin |
+|---|---|---|---|---|
+| inl | within -1 to 1 LSB | ss_cold_1v71 | 0.240 LSB | 0.760 LSB (76.0 %) |
+| dnl_zero | within -0.5 to 0.5 LSB | ss_cold_1v71 | 0.0070 LSB | 0.4930 LSB (98.6 %) |
+| overflow | <= 511 counts | fs_hot_rc_high | 500 counts | 11 counts (2.2 %) |
+| span | >= 200 counts | fs_cold_rc_low | 252.6 counts | 52.6 counts (26.3 %) |
+| supply | <= 26 uA | ff_hot_rc_low_1v71 | 24.54 uA | 1.46 uA (5.6 %) |
+
+| Crossing | Process | Temperature (C) | Supply (V) | Sections (res, cap) | Mid-scale error (LSB), within -1 to 1 | Step near zero (LSB), within -0.5 to 0.5 | Edges to the trip at code 253, <= 511 | Span (counts), >= 200 | Supply current (uA), <= 26 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rc_low | ss | -40 | 1.8 | low | 0.143 | 0.0024 | 284 | 252.7 | 24.26 |
+| ss_cold | ss | -40 | 1.8 | typical | 0.140 | 0.0024 | 374 | 333.9 | 24.16 |
+| ss_cold_rc_high | ss | -40 | 1.8 | high | 0.138 | 0.0024 | 480 | 428.4 | 24.08 |
+| ff_hot_rc_low_1v71 | ff | 125 | 1.71 | low | 0.104 | 0.0018 | 288 | 255.7 | **24.54** |
+| ff_hot_rc_high_1v71 | ff | 125 | 1.71 | high | 0.102 | 0.0017 | 487 | 434.2 | 24.37 |
+| sf_cold_rc_low | sf | -40 | 1.8 | low | 0.165 | 0.0034 | 283 | 252.7 | 24.19 |
+| sf_cold_rc_high | sf | -40 | 1.8 | high | 0.157 | 0.0032 | 479 | 428.4 | 24.01 |
+| sf_room_rc_low | sf | 27 | 1.8 | low | 0.112 | 0.0020 | 284 | 252.7 | 24.38 |
+| sf_room_rc_high | sf | 27 | 1.8 | high | 0.111 | 0.0019 | 481 | 428.2 | 24.21 |
+| sf_hot_rc_low | sf | 125 | 1.8 | low | 0.088 | 0.0016 | 285 | 252.7 | 24.53 |
+| sf_hot_rc_high | sf | 125 | 1.8 | high | 0.088 | 0.0015 | 482 | 428.0 | 24.36 |
+| fs_cold_rc_low | fs | -40 | 1.8 | low | 0.130 | 0.0022 | 284 | **252.6** | 24.34 |
+| fs_cold_rc_high | fs | -40 | 1.8 | high | 0.128 | 0.0021 | 480 | 428.1 | 24.16 |
+| fs_room_rc_low | fs | 27 | 1.8 | low | 0.117 | 0.0020 | 285 | 252.9 | 24.46 |
+| fs_room_rc_high | fs | 27 | 1.8 | high | 0.115 | 0.0019 | 482 | 428.5 | 24.29 |
+| fs_hot_rc_low | fs | 125 | 1.8 | low | 0.096 | 0.0016 | 296 | 261.6 | 24.44 |
+| fs_hot_rc_high | fs | 125 | 1.8 | high | 0.096 | 0.0016 | **500** | 442.9 | 24.27 |
+| tt_cold | tt | -40 | 1.8 | typical | 0.144 | 0.0024 | 374 | 333.7 | 24.18 |
+| tt_hot | tt | 125 | 1.8 | typical | 0.094 | 0.0016 | 378 | 334.9 | 24.46 |
+| ss_cold_1v71 | ss | -40 | 1.71 | typical | **0.240** | **0.0070** | 374 | 334.9 | 23.83 |
+
+The same copy gave these figures at the locked corners of the specification.
+
+| Corner | Process | Temperature (C) | Supply (V) | Sections (res, cap) | Mid-scale error (LSB), within -1 to 1 | Step near zero (LSB), within -0.5 to 0.5 | Edges to the trip at code 253, <= 511 | Span (counts), >= 200 | Supply current (uA), <= 26 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 27 | 1.8 | typical | 0.117 | 0.0019 | 375 | 333.8 | 24.33 |
+| ss_hot | ss | 125 | 1.8 | typical | 0.095 | 0.0016 | 377 | 334.5 | 24.45 |
+| ff_cold | ff | -40 | 1.8 | typical | 0.132 | 0.0024 | 374 | 333.6 | 24.20 |
+| ss_hot_rc_low | ss | 125 | 1.8 | low | 0.095 | 0.0017 | 287 | 253.4 | 24.55 |
+| ff_cold_rc_high | ff | -40 | 1.8 | high | 0.131 | 0.0023 | 479 | 428.0 | 24.12 |
+| ff_cold_rc_low | ff | -40 | 1.8 | low | 0.133 | 0.0023 | 283 | 252.5 | 24.30 |
+| ss_hot_rc_high | ss | 125 | 1.8 | high | 0.094 | 0.0016 | 483 | 428.9 | 24.37 |
+
+| Corners | Command |
+|---|---|
+| locked | `signoff sim build/slope_crossings/slope_comparator_crossings.toml conversion supply --corner tt,ss_hot,ff_cold,ss_hot_rc_low,ff_cold_rc_high,ff_cold_rc_low,ss_hot_rc_high -j 2 --out build/slope_crossings/runs/signed` |
+| crossings | `signoff sim build/slope_crossings/slope_comparator_crossings.toml conversion supply --corner ss_cold_rc_low,ss_cold,ss_cold_rc_high,ff_hot_rc_low_1v71,ff_hot_rc_high_1v71,sf_cold_rc_low,sf_cold_rc_high,sf_room_rc_low,sf_room_rc_high,sf_hot_rc_low,sf_hot_rc_high,fs_cold_rc_low,fs_cold_rc_high,fs_room_rc_low,fs_room_rc_high,fs_hot_rc_low,fs_hot_rc_high,tt_cold,tt_hot,ss_cold_1v71 -j 2 --out build/slope_crossings/runs/crossings` |
+
 ## Run time
 
 Each whole sign-off below ran on the schematic at the nine corners, pinned to two cores (`taskset -c 6,7`, `-j 2`).
@@ -195,3 +249,62 @@ The sign-off of the re-centred views (commit a232f50) took 3 min 40 s on two cor
 | the same with reset 4.0 us after `en` (the design above) | every binding row met at the nine corners | the sign-off run above |
 
 The pedestal and the output clamp give every code one start: in reset `out` is held at `vss`, and when `rst` falls the ramp steps 20 mV below its input, so even code 1 leaves reset with the stage saturated low and, after the 4.0 us reset, the buffer settled, and every trip ends the same 20 mV of ramp. The pedestal adds the same charge to every code, so it cancels in every formula but the full-scale count. The buffer's input is two pfet gates of 50 um, and its pair rides with the ramp, so the capacitor sees an almost constant load. The plan's probe found that a pedestal does not help a capacitor on the stage's own input, because there the charge it moves is shared with the stage's nonlinear input capacitance; behind the buffer it is shared with linear capacitance only.
+
+## Figures for the tile
+
+Two figures that the slope-ADC tile takes over from this block are printed by benches of their own, `tripped` and `offset`. `aal size slope-comparator` writes them beside the other benches, and `signoff/slope_comparator.toml` lists them without a row, so `signoff run` leaves them out and `signoff sim` runs them on the extracted netlist. The figures below were run on the views of this change, built by `make slope` from commit a232f50 with the inverter below, and signed with `signoff run signoff/slope_comparator.toml -v -j 2 --out build/tile_figures/signoff` (SIGNOFF PASS).
+
+### Supply after a trip
+
+After the trip `out` stays high until `rst` rises, and the ramp goes on rising. The stage's tail then follows the higher of its two inputs, so `out` sits just under the tail voltage and climbs with the ramp, and an inverter that conducts does so most just after the trip. The `tripped` bench converts the code-1 input as the conversion bench does and prints the supply current averaged from 0.25 to 1.25 us after `trip` falls through 0.9 V (`idd_tripped_ua`), and the lowest `out` in the same window (`out_tripped_v`). The window opens after the inverter's edge at every corner, and the state after the trip does not depend on the code. The average over 1 us is needed because in schematic transients at tt and at ff -40 C the supply carries a ripple of about 1 uA peak to peak with a period of about 24 ns. A schematic transient at tt traced it to the reference regulator, whose output `rgate` swings by 0.2 V peak to peak with both of ngspice's integration methods, while the ramp itself moves by 0.05 mV peak to peak.
+
+With the inverter's pull-up of 0.84/0.15 um, `out` stopped at 1.18 to 1.20 V at the three ss 125 C corners, and the pull-up carried 3.6 to 4.2 uA, so the block drew 28.1 to 28.5 uA after every trip against 24.4 to 24.5 uA in reset. The pull-up is now a weak long pfet of 0.42/1 um (`INVERTER_PULLUP` in `src/aal/slope_comparator.py`), which moves the inverter's switching point below the stage's high output at the slowest corner.
+
+| Corner | Supply after the trip, 0.84/0.15 um pull-up (uA) | Supply after the trip, 0.42/1 um (uA) | Pull-up's share, 0.84/0.15 um (nA) | Pull-up's share, 0.42/1 um (nA) | Lowest `out`, 0.42/1 um (V) |
+|---|---|---|---|---|---|
+| tt | 24.34 | 24.22 | 115 | 0.009 | 1.235 |
+| ss_hot | 28.31 | 24.40 | 3934 | 8.1 | 1.150 |
+| ff_cold | 23.97 | 23.97 | 3.5 | under 0.001 | 1.273 |
+| ss_hot_rc_low | 28.09 | 24.49 | 3610 | 6.8 | 1.179 |
+| ff_cold_rc_high | 23.91 | 23.90 | 5.4 | under 0.001 | 1.172 |
+| ff_cold_rc_low | 24.05 | 24.05 | 2.8 | under 0.001 | 1.404 |
+| ss_hot_rc_high | 28.51 | 24.33 | 4226 | 9.8 | 1.104 |
+| ss_cold_rc_high | 23.77 | 23.77 | 0.06 | under 0.001 | 1.286 |
+| tt_cold | 23.91 | 23.91 | 0.31 | under 0.001 | 1.324 |
+
+The supply columns come from `signoff sim signoff/slope_comparator.toml tripped -j 2` on the extracted netlist, once on the views of commit a232f50 with the old pull-up (`--out build/tile_figures/tripped_before`) and once on the views of this change (`--out build/tile_figures/tripped_after`). The shares come from a scratch copy of the bench, run with `signoff sim --schematic` on the same two netlists, that also averages the drain current of every transistor whose source is on `vdd`. The sum of those branches equals the bench's supply within 0.004 uA at every corner in both runs, and of the 24.2 uA at tt, 20.7 uA goes to the stage, 1.97 uA to the buffer, 0.98 uA to the regulator, 0.51 uA to the reference and 0.06 uA to the ramp.
+
+The weak pull-up moves the inverter's switching point (`out` where `trip` crosses 0.9 V) from 0.84 to 0.95 V down to 0.68 to 0.79 V on the extracted layout. `trip` now falls from 90 % to 10 % in 41 to 79 ns, against 68 to 122 ns before, and stays within 0.3 mV of `vss` in the window, where the old inverter left it at 28 to 34 mV at the ss 125 C corners. Every trip comes 0.04 to 0.14 us earlier, which the linearity rows cancel and the full-scale count does not. The conversion bench on the extracted views of commit a232f50 with the old pull-up (`signoff sim` of a scratch copy of the configuration, `--out build/tile_figures/conversion_before`) gave the first of each pair below, and the sign-off of this change the second.
+
+| Row | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high | ss_cold_rc_high | tt_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| edges to the trip at code 253 | 375, 373 | 377, 375 | 374, 372 | 287, 285 | 479, 478 | 283, 282 | 483, 481 | 480, 479 | 374, 373 |
+| mid-scale error (LSB) | 0.117, 0.117 | 0.095, 0.095 | 0.132, 0.135 | 0.095, 0.095 | 0.131, 0.134 | 0.133, 0.137 | 0.094, 0.094 | 0.139, 0.138 | 0.144, 0.144 |
+
+The step near zero moved by at most 0.00005 LSB and the span by at most 0.05 counts. The sign-off of this change met every binding row at the nine corners after extraction, with a mid-scale error of 0.094 to 0.144 LSB, a step near zero of 0.0016 to 0.0024 LSB, 282 to 481 edges to the trip at code 253, spans of 252.5 to 428.9 counts and a supply in reset of 24.08 to 24.55 uA.
+
+### Offset
+
+The converter's offset is the input at which the comparator trips against its ideal, `vref`. The `offset` bench converts the code-128 input (0.425 V) and reads the ramp and `bout` at the moment that `trip` falls through 0.9 V. It prints
+
+| Figure | Definition |
+|---|---|
+| `offset_mv` | `vref` minus the ramp at the trip |
+| `buffer_mv` | `bout` minus the ramp at the trip, the buffer's share |
+| `stage_mv` | `vref` minus `bout` at the trip, the stage's share |
+| `buffer_dc_mv` | `bout` minus the ramp in an operating point with `rst` high and `vin` at `vref`, run before the transient in the same process and so with the same mismatch draw |
+
+In every sample `offset_mv` is exactly `buffer_mv` plus `stage_mv`. A positive offset trips the comparator before the ramp reaches `vref`, so the count is short and the converter reads an input that much higher than it is. The offset contains the static offsets of the buffer and the stage and the ramp's rise during the comparator's response, which is the same for every code at one corner. It does not contain the pedestal, because the ramp is read after `rst` has fallen. The pedestal adds its own 20 mV (about 20.5 LSB of ramp) to every code's count. A tile that trims the comparator so that the ramp trips at `vref` removes this offset, and one that calibrates on counts removes the pedestal with it.
+
+`signoff sim signoff/slope_comparator.toml offset --corner tt --samples 20 -j 2 --out build/tile_figures/offset` ran one ngspice process for each sample (seeds 1 to 20) on the extracted netlist, and `python -m aal.slope_offset build/tile_figures/offset/spec/offset` printed each sample and the statistics below. Sigma is the sample standard deviation.
+
+| Figure | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |
+|---|---|---|---|---|
+| offset | -4.52 | 3.41 | -11.24 | 2.09 |
+| buffer's share | -0.57 | 3.43 | -6.32 | 5.96 |
+| stage's share | -3.95 | 0.71 | -5.52 | -2.74 |
+| buffer at dc | 0.83 | 3.39 | -4.84 | 7.34 |
+
+The buffer sets the spread of the offset, as the review found (0.91 mV mean and 4.04 mV sigma in 40 schematic samples of the buffer at dc), and the stage sets most of its mean. In every sample the buffer's share at the trip lies 1.40 mV (sigma 0.085 mV) under its dc offset, because `bout` lags the rising ramp, so the transient reading agrees with the operating point of the same draw. The offset of sample 4, -11.24 mV (11.5 LSB), is the farthest from zero. Without mismatch the same bench (`signoff sim signoff/slope_comparator.toml offset -j 2`) gave an offset of -4.17 mV at tt and from -6.12 mV (ss_hot_rc_low) to -2.64 mV (ff_cold_rc_high) over the nine corners, with a stage's share of -5.24 to -2.58 mV.
+
+Two checks of the bench run in `tests/test_slope_comparator.py` on the schematic at tt. A 5 mV source put in series with the buffer's inverting input moved the buffer's dc offset, its share at the trip and the offset each by -5.0 mV and the stage's share by 0.002 mV. The supply of the `tripped` bench equals the sum of the branch currents from `vdd` within 0.2 %, with the pull-up's share under 20 nA.
