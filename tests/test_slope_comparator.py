@@ -467,3 +467,31 @@ def test_a_missing_folder_fails(tmp_path, capsys):
     assert slope_offset.main([str(tmp_path / "nokit")]) == 1
     assert "no such folder" in capsys.readouterr().err
     assert slope_offset.main([]) == 2
+
+
+def reference_ripple_mv(tmp_path, compensated):
+    corner = {"name": "tt", "process": "tt", "temp": 27.0, "vdd": 1.8}
+    deck = slope_comparator.reference_deck({"resistor_l_um": 144.42}, corner, compensated) + "\n".join([
+        ".option klu", ".control", "save v(rgate) v(rx)", "tran 1n 3u 0 1n",
+        "meas tran high max v(rgate) from=2u to=3u", "meas tran low min v(rgate) from=2u to=3u",
+        "meas tran held avg v(rx) from=2u to=3u", "let ripple_mv = (high - low) * 1000", "print ripple_mv held",
+        ".endc", ".end", ""])
+    output = ngspice.run(deck, tmp_path / ("compensated" if compensated else "bare"), "reference.sp")
+    ripple = float(re.search(r"^ripple_mv\s*=\s*(\S+)", output, re.M).group(1))
+    held = float(re.search(r"^held\s*=\s*(\S+)", output, re.M).group(1))
+    return ripple, held
+
+
+def test_the_compensated_reference_settles_and_the_bare_one_rings(tmp_path):
+    ripple, held = reference_ripple_mv(tmp_path, True)
+    assert ripple < 1.0
+    assert held == pytest.approx(0.545, abs=0.005)
+    bare, _ = reference_ripple_mv(tmp_path, False)
+    assert bare > 20.0
+
+
+def test_the_netlist_carries_the_regulator_compensation():
+    spec = slope_comparator.read_spec(ROOT / "specs" / "slope_comparator.toml")
+    groups = slope_comparator.block_lines(spec, {"resistor_l_um": 144.42, "kick_side_um": 4.92})
+    lines = [line for group in groups.values() for line in group]
+    assert "xcc rgate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16" in lines

@@ -99,7 +99,7 @@ def test_resistor_off_the_grid_is_refused(record, tmp_path):
 def test_mim_units_have_the_sized_plates_and_nets(built, record):
     _, drawn, _ = built
     sides = [(net, cap["capm"].width, cap["capm"].height) for net, cap in drawn.caps]
-    assert sides == [("vss", 32000, 32000), ("vss", 32000, 32000), ("rst", 4800, 4800)]
+    assert sides == [("vss", 32000, 32000), ("vss", 32000, 32000), ("rst", 4800, 4800), ("rgate", 16000, 16000)]
     for _, cap in drawn.caps:
         bottom, capm = cap["bottom"], cap["capm"]
         assert bottom.x0 <= capm.x0 - L.MET3_CAPM_ENCLOSURE and bottom.y1 >= capm.y1 + L.MET3_CAPM_ENCLOSURE
@@ -111,7 +111,7 @@ def test_ramp_bar_stays_below_the_channel(built):
     assert drawn.points["ramp_y"] < lowest_track - 10000
 
 
-@pytest.mark.parametrize("key", ["stage", "ramp", "amplifiers", "resistor_segments"])
+@pytest.mark.parametrize("key", ["stage", "ramp", "amplifiers", "resistor_segments", "compensation_side_um"])
 def test_a_sizing_without_a_key_is_refused(record, key):
     other = {name: value for name, value in record.items() if name != key}
     with pytest.raises(layout.LayoutError, match=f"lacks '{key}'"):

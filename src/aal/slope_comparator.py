@@ -39,6 +39,9 @@ SMALL = {"w": 0.42, "l": 0.15}
 INVERTER_PULLUP = {"w": 0.42, "l": 1.0}
 PASS = {"w": 4.0, "l": 1.0}
 RESISTOR_SEGMENTS = 6
+# the regulator's output drives the pass device's gate and its source follows into a megohm, so the two poles lie
+# within a decade near 30 MHz and the loop rang at about 40 MHz; a MIM on rgate makes that pole dominant
+COMPENSATION_SIDE_UM = 16.0
 RAMP_CHECK_A = 1e-9
 
 
@@ -282,7 +285,29 @@ def layout_record(spec):
     """What aal layout slope-comparator reads beside the stage's and the ramp's sizes."""
     ramp = spec["ramp"]
     return {"amplifiers": AMPLIFIERS, "mirror_ratio": ramp["mirror_ratio"], "cap_units": ramp["cap_units"],
-            "cap_side_um": ramp["cap_side_um"], "resistor_segments": RESISTOR_SEGMENTS}
+            "cap_side_um": ramp["cap_side_um"], "resistor_segments": RESISTOR_SEGMENTS,
+            "compensation_side_um": COMPENSATION_SIDE_UM}
+
+
+def reference_deck(design, corner, compensated=True):
+    """The ramp reference alone (regulator, pass device, resistor, switch, diode, ramp unit into a held ramp), powered
+    up at 100 ns, for a transient that shows whether the regulator's loop settles."""
+    devices = {device[0]: device for group in block_devices(8).values() for device in group}
+    names = ["mpass", "mrs", "mgd", "mrp", "mro"] + [f"mrr_{index}" for index in range(8)]
+    segment = resistor_segment_um(design["resistor_l_um"])
+    nodes = ["rx"] + [f"rr{index}" for index in range(1, RESISTOR_SEGMENTS)] + ["rn"]
+    lines = [f"* ramp reference at {corner['name']}", f".lib {ngspice.kit_library()} {rc_section(corner)}",
+             f".temp {corner['temp']:g}", ".subckt regota vdd vss inp inn out ibias en_b", *amplifier_lines("regota"),
+             ".ends regota", f"vdd vdd 0 {VDD:g}", "vref vref 0 0.55", "vramp ramp 0 0.43",
+             f"ven en 0 pulse(0 {VDD:g} 100n 1n 1n 1 2)", f"ven_b en_b 0 pulse({VDD:g} 0 100n 1n 1n 1 2)",
+             f"xmr ibias ibias vdd vdd {FET['p']} w={TAIL_UNIT['w']:g} l={TAIL_UNIT['l']:g}",
+             "iref ibias 0 pulse(0 1u 100n 1n 1n 1 2)", "xreg vdd 0 vref rx rgate ibias en_b regota"]
+    lines += [fet_line(tuple("0" if net == "vss" else net for net in devices[name])) for name in names]
+    lines += [f"xrr_{index} {nodes[index]} {nodes[index + 1]} 0 sky130_fd_pr__res_xhigh_po_0p35 l={segment:g}"
+              for index in range(RESISTOR_SEGMENTS)]
+    if compensated:
+        lines.append(f"xcc rgate 0 sky130_fd_pr__cap_mim_m3_1 w={COMPENSATION_SIDE_UM:g} l={COMPENSATION_SIDE_UM:g}")
+    return "\n".join(lines + [""])
 
 
 def resistor_segment_um(length_um, segments=RESISTOR_SEGMENTS):
@@ -313,7 +338,8 @@ def block_lines(spec, design):
     nodes = ["rx"] + [f"rr{index}" for index in range(1, RESISTOR_SEGMENTS)] + ["rn"]
     groups["ramp reference: vref across res_xhigh_po, regulated"] += [
         f"xrr_{index} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_xhigh_po_0p35 l={segment:g}"
-        for index in range(RESISTOR_SEGMENTS)]
+        for index in range(RESISTOR_SEGMENTS)] + [
+        f"xcc rgate vss sky130_fd_pr__cap_mim_m3_1 w={COMPENSATION_SIDE_UM:g} l={COMPENSATION_SIDE_UM:g}"]
     groups["ramp mirror and reset"] += (
         [f"xcr_{index} ramp vss sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}" for index in range(ramp["cap_units"])]
         + [f"xck ramp rst sky130_fd_pr__cap_mim_m3_1 w={design['kick_side_um']:g} l={design['kick_side_um']:g}"])

@@ -218,7 +218,8 @@ def draw(record, stage_cell=None):
     """The block from a parsed sizing.json of aal size slope-comparator."""
     if not isinstance(record, dict) or record.get("cell") != block.CELL:
         raise LayoutError(f"the sizing is not of cell {block.CELL}")
-    for key in ("stage", "ramp", "amplifiers", "mirror_ratio", "cap_units", "cap_side_um", "resistor_segments"):
+    for key in ("stage", "ramp", "amplifiers", "mirror_ratio", "cap_units", "cap_side_um", "resistor_segments",
+                "compensation_side_um"):
         if key not in record:
             raise LayoutError(f"the sizing lacks '{key}'; size the block again with aal size slope-comparator")
     stage = stage_layout.draw(record["stage"])
@@ -233,12 +234,12 @@ def draw(record, stage_cell=None):
                               "vdd": "top"}),
         "slope_devices": devices_cell(record["mirror_ratio"]),
         "regota": amplifier("regota", record["amplifiers"]["regota"],
-                            {net: "top" for net in ("inp", "inn", "out", "ibias", "en_b", "vdd", "vss")}),
+                            {net: "top" for net in ("inp", "inn", "ibias", "en_b", "vdd")} | {"out": "both", "vss": "both"}),
         "slope_resistor": resistor_cell(record["ramp"]["resistor_l_um"], record["resistor_segments"]),
     }
     drawn.cells = cells
     port_nets = {"rampbuf": {"inp": "ramp", "inn": "bout", "out": "bout", "vss@bottom": "vss"},
-                 "regota": {"inp": "vref", "inn": "rx", "out": "rgate"},
+                 "regota": {"inp": "vref", "inn": "rx", "out": "rgate", "out@bottom": "rgate", "vss@bottom": "vss"},
                  "slope_devices": {"rst@bottom": "rst@bottom", "vss@bottom": "vss@bottom"},
                  "slope_resistor": {}}
 
@@ -346,6 +347,23 @@ def draw(record, stage_cell=None):
         vbar(canvas, "met3", x_exit, y_join, y_exit, STUB)
         if not plate.x0 + 300 <= x_exit <= plate.x1 - 300:
             hbar(canvas, "met3", x_exit, (plate.x0 + plate.x1) // 2, y_join, STUB)
+
+    # the regulator's compensation under its own cell: rgate on the top plate, vss on the bottom plate
+    comp = nanometres(record["compensation_side_um"])
+    x_out, y_out = placed["regota"].exits["out@bottom"]
+    x_vss, y_vss = placed["regota"].exits["vss@bottom"]
+    x_comp = x_out - comp // 2
+    if x_comp < max(cap["bottom"].x1 for _, cap in drawn.caps) + CAP_GAP or x_comp - 300 < max(xs) + 300:
+        raise LayoutError("the regulator's compensation would meet the ramp's capacitors or the ramp bar")
+    cap = mim_cap(canvas, x_comp, caps_top - grow - comp, comp, comp)
+    drawn.caps.append(("rgate", cap))
+    y_turn = cap["bottom"].y1 + 2000
+    vbar(canvas, "met3", x_out, y_turn - STUB // 2, y_out, STUB)
+    _via3(canvas, x_out, y_turn)
+    vbar(canvas, "met4", x_out, cap["top"].y1 - 200, y_turn, CHANNEL_TRACK)
+    if not cap["bottom"].x0 + 300 <= x_vss <= cap["bottom"].x1 - 300:
+        raise LayoutError("the regulator's vss trunk does not stand over its compensation's bottom plate")
+    vbar(canvas, "met3", x_vss, cap["bottom"].y1 - 1000, y_vss, STUB)
     drawn.points.update(drops=drops, ramp_y=ramp_y)
     return drawn
 
