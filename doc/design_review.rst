@@ -110,8 +110,12 @@ Each row is a failing case found in the plan or in the design, its severity, the
    * - A minimum inverter conducts while ``out`` is held high after a trip, because the stage's output stops near its tail voltage (finding 24). With a 0.84/0.15 um pull-up the extracted block drew 28.31, 28.09 and 28.51 uA at ss_hot, ss_hot_rc_low and ss_hot_rc_high from 0.25 to 1.25 us after the trip, 3.6 to 4.2 uA of it in the pull-up.
      - serious
      - The inverter's pull-up is a weak long pfet of 0.42/1 um (``INVERTER_PULLUP``), which puts its switching point at 0.68 to 0.79 V, under the stage's high output at every corner. ``trip`` falls in 41 to 79 ns, and every trip comes 0.04 to 0.14 us earlier, which takes one or two edges off the full-scale count.
-     - The ``tripped`` bench, ``signoff sim signoff/slope_comparator.toml tripped -j 2`` on the extracted netlist of this change: 23.77 to 24.49 uA at the nine corners, the pull-up's share at most 9.8 nA in a schematic copy of the bench (``doc/slope_comparator.md``); ``signoff run signoff/slope_comparator.toml -v -j 2`` of this change, SIGNOFF PASS; ``tests/test_slope_comparator.py`` (the pull-up in the netlist, the tripped supply equal to its branches at tt).
+     - The ``tripped`` bench, ``signoff sim signoff/slope_comparator.toml tripped -j 2`` on the extracted netlist of commit 5719323: 23.77 to 24.49 uA at the nine corners, the pull-up's share at most 9.8 nA in a schematic copy of the bench (``doc/slope_comparator.md``); ``signoff run signoff/slope_comparator.toml -v -j 2`` of commit 5719323, SIGNOFF PASS; ``tests/test_slope_comparator.py`` (the pull-up in the netlist, the tripped supply equal to its branches at tt).
    * - The ramp buffer, not the stage, sets the converter's offset (finding 25).
      - serious
      - None in this block. The datasheet defines the offset as ``vref`` minus the ramp at the trip of the code-128 input, split into the buffer's share (``bout`` minus the ramp) and the stage's (``vref`` minus ``bout``), for the tile's calibration to cover.
-     - ``signoff sim signoff/slope_comparator.toml offset --corner tt --samples 20 -j 2`` on the extracted netlist of this change and ``python -m aal.slope_offset`` on its runs: offset -4.52 mV mean and 3.41 mV sigma (-11.24 to 2.09 mV), buffer's share sigma 3.43 mV, stage's 0.71 mV (``doc/slope_comparator.md``); ``tests/test_slope_comparator.py`` (a 5 mV shift in the buffer moves its share and the offset by -5.0 mV and the stage's share by 0.002 mV).
+     - ``signoff sim signoff/slope_comparator.toml offset --corner tt --samples 20 -j 2`` on the extracted netlist of commit 5719323 and ``python -m aal.slope_offset`` on its runs: offset -4.52 mV mean and 3.41 mV sigma (-11.24 to 2.09 mV), buffer's share sigma 3.43 mV, stage's 0.71 mV (``doc/slope_comparator.md``); ``tests/test_slope_comparator.py`` (a 5 mV shift in the buffer moves its share and the offset by -5.0 mV and the stage's share by 0.002 mV).
+   * - The reference regulator rang at about 40 MHz: its output drives the pass device's gate, whose source follows into the 1.06 Mohm resistor, so its loop has two poles within a decade near 30 MHz. A transient of the whole block at tt swung ``rgate`` by 0.22 V and ``rx`` by 0.12 V peak to peak; the ramp moved by 0.05 mV.
+     - serious
+     - A ``cap_mim_m3_1`` of 16 x 16 um (0.52 pF) from ``rgate`` to ``vss`` makes the output pole dominant; it is drawn under the regulator, away from the ramp's bar.
+     - ``tests/test_slope_comparator.py`` runs the reference alone at tt with and without the MIM (under 1 mV against over 20 mV of ripple on ``rgate``); ``signoff run signoff/slope_comparator.toml -v -j 2`` on commit fc9bca7, SIGNOFF PASS with 517 devices in LVS.

@@ -10,7 +10,7 @@ TOLERANCE = 0.03
 
 
 def recorded():
-    """The sizer's prediction at commit a232f50 and the extracted sign-off of the same views."""
+    """The sizer's prediction at commit fc9bca7 and the extracted sign-off of the same views."""
     predicted = json.loads((CASES / "predicted.json").read_text())["corners"]
     extracted = {}
     with open(CASES / "extracted_values.csv") as handle:
@@ -31,7 +31,7 @@ def test_predicted_span_lies_within_three_percent_of_the_extracted_span_at_every
 
 
 @pytest.mark.xfail(strict=True, reason="miss: the predicted full-scale count leaves out the comparator's delay and "
-                   "offsets and lies 3.2 to 5.1 % under the extracted count (doc/misses.md)")
+                   "offsets and lies 2.8 to 4.4 % under the extracted count (doc/misses.md)")
 def test_predicted_full_scale_count_lies_within_three_percent_of_the_extracted_count_at_every_corner():
     worst = max(errors("count_full", "overflow").values(), key=abs)
     assert abs(worst) <= TOLERANCE

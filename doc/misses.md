@@ -8,8 +8,8 @@ Each miss below is a case that fails today. A miss of the project's own tests is
 | `enable_min_width`: MEN at 0.42 um with MENR unchanged is not caught by the startup row, because start-up is set by the bias node | `ota5t:faults:enable_min_width` in `signoff/pending` | see the attempts below |
 | The thermal noise stretch row (15 nV/rtHz) is missed at tt and ss_hot, because the load's channel noise dominates at gm/ID 10 | printed by every sign-off run; a stretch row gates nothing | 18.31, 22.12 and 14.70 nV/rtHz at tt, ss_hot and ff_cold after extraction (`signoff run signoff/ota5t.toml -v` on the sized stage, the run of `doc/sizing.md`) |
 | The stage misses the gain row for an input common mode below 0.50 V: 44.96 dB at tt and 42.81 dB at ss_hot at 0.40 V, 44.40 dB at ss_hot at 0.45 V, because the pair's VSD and the load's VDS shrink as the common mode falls. The converter holds `inn` at 0.55 V, so every trip happens inside the range that the datasheet quotes, 0.50 to 0.70 V | the datasheet's common-mode range; no corner of `signoff/ota5t.toml`, because the specification's input is at 0.55 V | `.venv/bin/python tools/crossings.py --copy-stage` on the stage of commit 813a40c (`doc/crossings.md`) |
-| The slope comparator's gain-error stretch row (within 5 % of 250 counts, untrimmed) is missed at seven of the nine corners after extraction, because the slope goes as 1/(R C) and a span that keeps 200 counts at the fastest corner is 34 % long at tt | printed by every sign-off run of the slope comparator; a stretch row gates nothing | 1.0 to 71.5 % after extraction (`signoff run signoff/slope_comparator.toml -v -j 2` on the views of commit a232f50, the run of `doc/slope_comparator.md`) |
-| The slope comparator's predicted full-scale count lies 3.2 to 5.1 % under the extracted count, because the sizer predicts the ramp alone and leaves out the comparator's delay and the offsets of the buffer and the stage at the trip; the slope and span lie within 1.7 % | `tests/test_slope_prediction.py`, a strict xfail on the recorded prediction and run | `aal size slope-comparator` at commit a232f50 against the same sign-off run (`doc/slope_comparator.md`, prediction against extraction) |
+| The slope comparator's gain-error stretch row (within 5 % of 250 counts, untrimmed) is missed at seven of the nine corners after extraction, because the slope goes as 1/(R C) and a span that keeps 200 counts at the fastest corner is 34 % long at tt | printed by every sign-off run of the slope comparator; a stretch row gates nothing | 1.0 to 71.5 % after extraction (`signoff run signoff/slope_comparator.toml -v -j 2` on the views of commit fc9bca7, the run of `doc/slope_comparator.md`) |
+| The slope comparator's predicted full-scale count lies 2.8 to 4.4 % under the extracted count, because the sizer predicts the ramp alone and leaves out the comparator's delay and the offsets of the buffer and the stage at the trip; the slope and span lie within 1.7 % | `tests/test_slope_prediction.py`, a strict xfail on the recorded prediction and run | `aal size slope-comparator` at commit fc9bca7 against its extracted sign-off run (`doc/slope_comparator.md`, prediction against extraction) |
 
 ## Attempts on the two uncaught faults
 

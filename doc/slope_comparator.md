@@ -26,7 +26,8 @@
 | ramp capacitor | two `cap_mim_m3_1` of 32 x 32 um, 4.13 pF, with 0.22 pF of wiring and transistors on the ramp | |
 | pedestal | one `cap_mim_m3_1` of 4.92 x 4.92 um from `rst` to the ramp | moves every code 20 mV below its input when `rst` falls |
 | reset | nfet 1/0.15 um from the ramp to `vin` on `rst`; nfet 0.42/0.15 um holding `out` low on `rst` | every code leaves reset from one state |
-| inverter | pfet 0.84/0.15 um, nfet 0.42/0.15 um | `out` to `trip` |
+| inverter | pfet 0.42/1 um (a weak pull-up), nfet 0.42/0.15 um | `out` to `trip`, off once `out` sits high after the trip |
+| regulator compensation | one `cap_mim_m3_1` of 16 x 16 um (0.52 pF) from `rgate` to `vss` | makes the regulator's output pole dominant |
 
 While `en` is low, the stage powers down as signed, the buffer's and the regulator's tails open, the regulator's output is pulled to `vss`, the resistor's switch opens and the mirror's gate is pulled to `vdd`.
 
@@ -81,7 +82,7 @@ A missing trip, a trip at or before the end of reset, times that do not rise wit
 
 ## Layout
 
-![The slope comparator's layout: the stage at the top, the channel under it, the ramp buffer, the device cell, the regulator and the resistor in the lower row, and the MIM ramp at the bottom (drawn from build/gds/slope_comparator.gds by tools/layout_pictures.py)](figures/slope_comparator_layout.png)
+![The slope comparator's layout: the stage at the top, the channel under it, the ramp buffer, the device cell, the regulator and the resistor in the lower row, and the MIM ramp and the regulator's compensation at the bottom (drawn from build/gds/slope_comparator.gds by tools/layout_pictures.py)](figures/slope_comparator_layout.png)
 
 `aal layout slope-comparator` draws the block from `build/slope_comparator/sizing.json`. The signed stage is placed as an instance of the cell that `aal layout ota5t` wrote to `build/gds/ota5t.gds`, and the command refuses that file unless its cell equals, shape for shape, the cell that the block's own stage sizing draws. The block's extraction therefore sees the same devices and wiring that the stage's sign-off saw. A channel of met4 tracks, one per net, runs under the stage and joins it to the cells of the lower row through met3 stubs. The stage's `inp`, `inn` and `out` leave it downwards on their own met3 trunks, and its `vdd`, `vss`, `ibias` and `en` come down over it on met4 from places on its rails and buses that carry no met2 or met3 of the stage.
 
@@ -96,46 +97,46 @@ The lower row holds four cells. The three with transistors are built as rows of 
 
 The netlist names the six resistor segments in series, and LVS merges them. The sizer rounds the resistor to a whole number of six bodies on the kit's 5 nm grid, and the netlist writer and the layout refuse any other length.
 
-The ramp node never enters the channel. It leaves the trunks of the buffer's input and of the device cell's ramp net at the bottom edges of their cells and runs on one met4 bar to the top plates of the MIM row below: two 32 x 32 um units, whose bottom plates are joined on met3 and tied to `vss` from the buffer's `vss` trunk, and the pedestal unit (4.92 x 4.92 um), placed under the device cell's `rst` trunk. Only the `vss` and `rst` stubs to the bottom plates cross the bar, on met3. In the device cell the ramp's trunk stands next to the `vss` trunk and its tracks are the lowest of their rows, so that the rail-to-rail nets reach the ramp only where their risers cross a ramp track.
+The ramp node never enters the channel. It leaves the trunks of the buffer's input and of the device cell's ramp net at the bottom edges of their cells and runs on one met4 bar to the top plates of the MIM row below: two 32 x 32 um units, whose bottom plates are joined on met3 and tied to `vss` from the buffer's `vss` trunk, and the pedestal unit (4.92 x 4.92 um), placed under the device cell's `rst` trunk. Only the `vss` and `rst` stubs to the bottom plates cross the bar, on met3. The regulator's compensation MIM (16 x 16 um) stands under the regulator, right of the ramp's bar, with `rgate` brought down on met4 from the regulator's output trunk and `vss` from its `vss` trunk. In the device cell the ramp's trunk stands next to the `vss` trunk and its tracks are the lowest of their rows, so that the rail-to-rail nets reach the ramp only where their risers cross a ramp track.
 
 `python -m aal.ramp_capacitance` on the extraction of commit 52a8c82 at tt (`signoff extract signoff/slope_comparator.toml`) found the two ramp units and the pedestal with their top plates on the ramp and their sizes as sized. The kit's hand calculation gives 4183.5 fF (2 x 2067.2 fF and 49.0 fF), which equals the sizer's capacitor, and the extracted ramp holds 4396.2 fF, 5.1 % more. Of the 212.7 fF of wiring on the ramp, 192.2 fF goes to `vss`, most of it Magic's met4-over-met3 capacitance under each unit's top plate (86.7 fF a unit in a scratch cell of the primitives), and the rest to the buffer's own nodes (`t` 5.6 fF, `m` 4.7 fF, `bout` 4.5 fF). The rail-to-rail nets couple 0.099 fF (`trip`), 0.058 fF (`en`) and 0.057 fF (`en_b`), and `rst` 2.63 fF, which falls with `rst` before every conversion and adds to the pedestal. The sign-off's figures are an area of 19679 um2, 1298.6 fF of wiring and 516 devices in LVS.
 
 ## Sign-off after extraction
 
-`signoff run signoff/slope_comparator.toml -v -j 2 --out build/lead_signoff`, pinned to two cores, on the views of commit a232f50 ended SIGNOFF PASS in 3 min 40 s: DRC clean in the kit's KLayout deck and Magic's full rules, LVS with 516 devices and the eight ports, extraction with parasitics "c", every binding row met at the nine corners on the extracted netlist, and the `slope_guard_ring_deleted` fault caught. Each cell gives the extracted figure and, in parentheses, the schematic figure of the same views (`signoff sim signoff/slope_comparator.toml conversion supply --schematic -j 2 --out build/lead_schematic`).
+`signoff run signoff/slope_comparator.toml -v -j 2 --out build/lead_signoff2`, pinned to two cores, on the views of commit fc9bca7 ended SIGNOFF PASS in 3 min 37 s: DRC clean in the kit's KLayout deck and Magic's full rules, LVS with 517 devices and the eight ports, extraction with parasitics "c", every binding row met at the nine corners on the extracted netlist, and the `slope_guard_ring_deleted` fault caught. Each cell gives the extracted figure and, in parentheses, the schematic figure of the same views (`signoff sim signoff/slope_comparator.toml conversion supply --schematic -j 2 --out build/lead_schematic2`).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high | ss_cold_rc_high | tt_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mid-scale error (LSB) | within 1 | 0.117 (0.116) | 0.095 (0.096) | 0.132 (0.148) | 0.095 (0.096) | 0.131 (0.146) | 0.133 (0.148) | 0.094 (0.095) | 0.138 (0.138) | 0.144 (0.141) |
-| step near zero (LSB) | within 0.5 | 0.0019 (0.0018) | 0.0016 (0.0016) | 0.0024 (0.0033) | 0.0017 (0.0017) | 0.0023 (0.0022) | 0.0023 (0.0020) | 0.0016 (0.0016) | 0.0024 (0.0023) | 0.0024 (0.0028) |
-| edges to the trip at code 253 | <= 511 | 375 (357) | 377 (359) | 374 (355) | 287 (271) | 479 (458) | 283 (268) | 483 (462) | 480 (458) | 374 (355) |
-| span (counts) | >= 200 | 333.8 (318.4) | 334.5 (319.0) | 333.6 (318.1) | 253.4 (240.2) | 428.0 (410.1) | 252.5 (239.4) | 428.9 (411.1) | 428.4 (410.5) | 333.7 (318.2) |
+| mid-scale error (LSB) | within 1 | 0.117 (0.118) | 0.094 (0.095) | 0.131 (0.150) | 0.095 (0.096) | 0.130 (0.147) | 0.131 (0.150) | 0.094 (0.095) | 0.139 (0.139) | 0.145 (0.146) |
+| step near zero (LSB) | within 0.5 | 0.0019 (0.0019) | 0.0016 (0.0016) | 0.0024 (0.0023) | 0.0017 (0.0015) | 0.0022 (0.0022) | 0.0024 (0.0025) | 0.0016 (0.0016) | 0.0024 (0.0025) | 0.0024 (0.0019) |
+| edges to the trip at code 253 | <= 511 | 373 (355) | 375 (357) | 372 (354) | 285 (269) | 478 (456) | 282 (266) | 481 (459) | 479 (457) | 373 (354) |
+| span (counts) | >= 200 | 333.8 (318.3) | 334.5 (319.0) | 333.6 (318.1) | 253.4 (240.2) | 428.1 (410.3) | 252.5 (239.3) | 428.9 (411.1) | 428.4 (410.6) | 333.8 (318.3) |
 | supply, ramp in reset (uA) | <= 26 | 24.33 (24.33) | 24.45 (24.45) | 24.20 (24.20) | 24.55 (24.55) | 24.12 (24.12) | 24.30 (24.30) | 24.37 (24.37) | 24.08 (24.08) | 24.18 (24.18) |
-| gain error (%), stretch | within 5 | 33.5 (27.4) | 33.8 (27.6) | 33.4 (27.2) | 1.4 (-3.9) | 71.2 (64.0) | 1.0 (-4.2) | 71.5 (64.5) | 71.3 (64.2) | 33.5 (27.3) |
+| gain error (%), stretch | within 5 | 33.5 (27.3) | 33.8 (27.6) | 33.5 (27.3) | 1.4 (-3.9) | 71.2 (64.1) | 1.0 (-4.3) | 71.5 (64.5) | 71.4 (64.2) | 33.5 (27.3) |
 
-The mid-scale error within 0.5 LSB (stretch) was met at every corner, and the power-down current at 27 C was 0.050 to 0.052 nA. The extracted spans lie 4.2 to 5.5 % over the schematic ones, because the ramp carries 5.1 % of wiring, and the sizer now designs the ramp current for the extracted ramp, so the schematic alone is 4 to 5 % short. The supply current does not change with extraction, because it is an operating point. The views of commit 7e5513b, sized without the wiring term, also passed (`signoff run signoff/slope_comparator.toml -v -j 4`): spans of 265.7 to 451.2 counts and 506 edges to the trip at ss_hot_rc_high, 5 under the row, which the wiring term moved to 483.
+The mid-scale error within 0.5 LSB (stretch) was met at every corner, and the power-down current at 27 C was 0.050 to 0.052 nA. The extracted spans lie 4.3 to 5.5 % over the schematic ones, because the ramp carries 5.1 % of wiring, and the sizer designs the ramp current for the extracted ramp, so the schematic alone is 4 to 5 % short. The supply current does not change with extraction, because it is an operating point. The views of commit 7e5513b, sized without the wiring term, also passed (`signoff run signoff/slope_comparator.toml -v -j 4`): spans of 265.7 to 451.2 counts and 506 edges to the trip at ss_hot_rc_high, 5 under the row, which the wiring term moved to 483 (commit a232f50) and the weak pull-up of the inverter to 481.
 
 ![Ramp and trip of the extracted block at tt for codes 3, 128 and 253, from the end of reset; each code's ramp starts 20 mV under its input and trip falls about half a microsecond after the ramp passes vref](figures/slope_comparator_ramp.png)
 
-The picture was drawn by `tools/slope_waveforms.py --run build/lead_signoff` from the conversion deck of the sign-off run above at tt, run again with the ramp, `bout` and `trip` saved.
+The picture was drawn by `tools/slope_waveforms.py --run build/lead_signoff` from the conversion deck at tt of the sign-off run of commit a232f50, before the inverter's weak pull-up, run again with the ramp, `bout` and `trip` saved.
 
 ## Prediction against extraction
 
-`aal size slope-comparator` at commit a232f50 against the extracted sign-off run above. The slope is the ramp's average from code 3 to code 253, 250 LSB over the span. The predicted full-scale count is the ramp alone from the end of reset, pedestal included, so it leaves out the comparator's delay and the offsets of the buffer and the stage.
+`aal size slope-comparator` at commit fc9bca7 against the extracted sign-off run above. The slope is the ramp's average from code 3 to code 253, 250 LSB over the span. The predicted full-scale count is the ramp alone from the end of reset, pedestal included, so it leaves out the comparator's delay and the offsets of the buffer and the stage.
 
 | Corner | Slope (V/ms) | Span (counts) | Count at code 253 |
 |---|---|---|---|
-| tt | 14.797 / 14.629 (+1.1 %) | 330.0 / 333.8 (-1.1 %) | 361.0 / 375 (-3.7 %) |
-| ss_hot | 14.847 / 14.599 (+1.7 %) | 328.9 / 334.5 (-1.7 %) | 359.8 / 377 (-4.6 %) |
-| ff_cold | 14.768 / 14.637 (+0.9 %) | 330.6 / 333.6 (-0.9 %) | 361.7 / 374 (-3.3 %) |
-| ss_hot_rc_low | 19.606 / 19.271 (+1.7 %) | 249.0 / 253.4 (-1.7 %) | 272.4 / 287 (-5.1 %) |
-| ff_cold_rc_high | 11.515 / 11.407 (+0.9 %) | 424.0 / 428.0 (-0.9 %) | 463.9 / 479 (-3.2 %) |
-| ff_cold_rc_low | 19.504 / 19.339 (+0.9 %) | 250.4 / 252.5 (-0.8 %) | 273.9 / 283 (-3.2 %) |
-| ss_hot_rc_high | 11.577 / 11.386 (+1.7 %) | 421.8 / 428.9 (-1.7 %) | 461.4 / 483 (-4.5 %) |
-| ss_cold_rc_high | 11.508 / 11.399 (+1.0 %) | 424.3 / 428.4 (-1.0 %) | 464.2 / 480 (-3.3 %) |
-| tt_cold | 14.763 / 14.631 (+0.9 %) | 330.7 / 333.7 (-0.9 %) | 361.8 / 374 (-3.3 %) |
+| tt | 14.797 / 14.628 (+1.2 %) | 330.0 / 333.8 (-1.1 %) | 361.0 / 373 (-3.2 %) |
+| ss_hot | 14.847 / 14.598 (+1.7 %) | 328.9 / 334.5 (-1.7 %) | 359.8 / 375 (-4.1 %) |
+| ff_cold | 14.768 / 14.635 (+0.9 %) | 330.6 / 333.6 (-0.9 %) | 361.7 / 372 (-2.8 %) |
+| ss_hot_rc_low | 19.606 / 19.270 (+1.7 %) | 249.0 / 253.4 (-1.7 %) | 272.4 / 285 (-4.4 %) |
+| ff_cold_rc_high | 11.515 / 11.406 (+1.0 %) | 424.0 / 428.1 (-0.9 %) | 463.9 / 478 (-3.0 %) |
+| ff_cold_rc_low | 19.504 / 19.337 (+0.9 %) | 250.4 / 252.5 (-0.9 %) | 273.9 / 282 (-2.9 %) |
+| ss_hot_rc_high | 11.577 / 11.385 (+1.7 %) | 421.8 / 428.9 (-1.7 %) | 461.4 / 481 (-4.1 %) |
+| ss_cold_rc_high | 11.508 / 11.398 (+1.0 %) | 424.3 / 428.4 (-1.0 %) | 464.2 / 479 (-3.1 %) |
+| tt_cold | 14.763 / 14.630 (+0.9 %) | 330.7 / 333.8 (-0.9 %) | 361.8 / 373 (-3.0 %) |
 
-Each cell gives the prediction, the extracted figure and the prediction's error. The slope and span lie within 1.7 %. The rest of the slope's error is the ramp current: an operating point of the schematic at tt with the ramp held at mid-scale gave 64.26 nA in the ramp unit against the predicted 65.13 nA, because the regulator holds `rx` 4.9 mV under `vref` and the resistor's switch drops 1.1 mV, so the reference carries 511.3 nA against 516.8 nA. The resistor's capacitance to the substrate lies on `rx` and the switch, which carry a DC current, so it does not enter the slope. The full-scale count is 3.2 to 5.1 % over the ramp alone, 12 to 22 counts, which is the comparator's delay and offsets at the trip; the sizer does not predict them, and the overflow row is judged on the simulated count.
+Each cell gives the prediction, the extracted figure and the prediction's error. The slope and span lie within 1.7 %. The rest of the slope's error is the ramp current: an operating point of the schematic at tt with the ramp held at mid-scale gave 64.26 nA in the ramp unit against the predicted 65.13 nA, because the regulator holds `rx` 4.9 mV under `vref` and the resistor's switch drops 1.1 mV, so the reference carries 511.3 nA against 516.8 nA. The resistor's capacitance to the substrate lies on `rx` and the switch, which carry a DC current, so it does not enter the slope. The full-scale count is 2.8 to 4.4 % over the ramp alone, 10 to 20 counts, which is the comparator's delay and offsets at the trip; the sizer does not predict them, and the overflow row is judged on the simulated count.
 
 ## Schematic runs of the cold fix
 
@@ -154,7 +155,7 @@ The runs of this section were made on the views of commit 52a8c82, before the ra
 | gain error (%), stretch | within 5 | 34.0 | 34.3 | 33.9 | 1.1 | 72.6 | 0.7 | 73.0 | 72.8 | 33.9 |
 | power-down at 27 C (nA), stretch | <= 10 | 0.050 | 0.050 | 0.052 | 0.050 | 0.052 | 0.052 | 0.050 | 0.050 | 0.050 |
 
-A sign-off of the views before this change (2.2 us reset, every run to 31 us) at the same nine corners failed at ss_cold_rc_high: codes 1 and 3 tripped 42.6 and 48.6 ns after reset, for a mid-scale error of 13.19 LSB and a step near zero of -0.97 LSB. With the reset at 4.0 us the mid-scale error at the three ff_cold corners rose from 0.07 to 0.09 LSB to 0.14 to 0.23 LSB, and at tt_cold it went from -0.21 to 0.14 LSB, because the earlier figures carried the buffer's unfinished start. The conversion bench at 1.71 V (`signoff sim --at vdd=1.71`) gave a mid-scale error of 0.226, 0.209 and 0.193 LSB and a step near zero of 0.0064, 0.0058 and 0.0047 LSB at ss_cold_rc_high, tt_cold and ff_cold. With the 2.2 us reset, the same runs tripped codes 1 and 3 within 16 ns of reset at ss_cold_rc_high and tt_cold.
+A sign-off of the views before the cold fix (2.2 us reset, every run to 31 us) at the same nine corners failed at ss_cold_rc_high: codes 1 and 3 tripped 42.6 and 48.6 ns after reset, for a mid-scale error of 13.19 LSB and a step near zero of -0.97 LSB. With the reset at 4.0 us the mid-scale error at the three ff_cold corners rose from 0.07 to 0.09 LSB to 0.14 to 0.23 LSB, and at tt_cold it went from -0.21 to 0.14 LSB, because the earlier figures carried the buffer's unfinished start. The conversion bench at 1.71 V (`signoff sim --at vdd=1.71`) gave a mid-scale error of 0.226, 0.209 and 0.193 LSB and a step near zero of 0.0064, 0.0058 and 0.0047 LSB at ss_cold_rc_high, tt_cold and ff_cold. With the 2.2 us reset, the same runs tripped codes 1 and 3 within 16 ns of reset at ss_cold_rc_high and tt_cold.
 
 The gain-error stretch row stays unmet: an untrimmed span that keeps 200 counts at the fastest corner is 34 % long at tt. The predicted spans of `aal size slope-comparator` (330.0, 328.9, 330.6, 247.4, 426.4, 248.7, 424.0, 426.6 and 330.7 counts in the order above) lie 1.2 to 2.1 % under the simulated ones, because the prediction leaves out the buffer's input capacitance and the resistor's own capacitance. The predicted supply lies 0.02 to 0.30 uA under the simulated one.
 
@@ -235,7 +236,7 @@ A clean-clone CI run of commit 7e5513b, the first with the block signed on its e
 | ota5t sign-off: spec 64 s, faults 154 s, the other checks 6 s | about 3 min 45 s | 5 min |
 | slope comparator sign-off on the extracted layout: spec 170 s, fault 31 s, the other checks 8 s | about 3 min 30 s | 12 min |
 
-The sign-off of the re-centred views (commit a232f50) took 3 min 40 s on two cores in the run of the section above.
+The sign-off of commit fc9bca7 took 3 min 37 s on two cores in the run of the section above, and that of the re-centred views of commit a232f50 3 min 40 s.
 
 ## Designs tried
 
@@ -252,11 +253,11 @@ The pedestal and the output clamp give every code one start: in reset `out` is h
 
 ## Figures for the tile
 
-Two figures that the slope-ADC tile takes over from this block are printed by benches of their own, `tripped` and `offset`. `aal size slope-comparator` writes them beside the other benches, and `signoff/slope_comparator.toml` lists them without a row, so `signoff run` leaves them out and `signoff sim` runs them on the extracted netlist. The figures below were run on the views of this change, built by `make slope` from commit a232f50 with the inverter below, and signed with `signoff run signoff/slope_comparator.toml -v -j 2 --out build/tile_figures/signoff` (SIGNOFF PASS).
+Two figures that the slope-ADC tile takes over from this block are printed by benches of their own, `tripped` and `offset`. `aal size slope-comparator` writes them beside the other benches, and `signoff/slope_comparator.toml` lists them without a row, so `signoff run` leaves them out and `signoff sim` runs them on the extracted netlist. The figures below were run on the views of commit 5719323 (the ramp of commit a232f50 with the inverter below), and signed with `signoff run signoff/slope_comparator.toml -v -j 2 --out build/tile_figures/signoff` (SIGNOFF PASS).
 
 ### Supply after a trip
 
-After the trip `out` stays high until `rst` rises, and the ramp goes on rising. The stage's tail then follows the higher of its two inputs, so `out` sits just under the tail voltage and climbs with the ramp, and an inverter that conducts does so most just after the trip. The `tripped` bench converts the code-1 input as the conversion bench does and prints the supply current averaged from 0.25 to 1.25 us after `trip` falls through 0.9 V (`idd_tripped_ua`), and the lowest `out` in the same window (`out_tripped_v`). The window opens after the inverter's edge at every corner, and the state after the trip does not depend on the code. The average over 1 us is needed because in schematic transients at tt and at ff -40 C the supply carries a ripple of about 1 uA peak to peak with a period of about 24 ns. A schematic transient at tt traced it to the reference regulator, whose output `rgate` swings by 0.2 V peak to peak with both of ngspice's integration methods, while the ramp itself moves by 0.05 mV peak to peak.
+After the trip `out` stays high until `rst` rises, and the ramp goes on rising. The stage's tail then follows the higher of its two inputs, so `out` sits just under the tail voltage and climbs with the ramp, and an inverter that conducts does so most just after the trip. The `tripped` bench converts the code-1 input as the conversion bench does and prints the supply current averaged from 0.25 to 1.25 us after `trip` falls through 0.9 V (`idd_tripped_ua`), and the lowest `out` in the same window (`out_tripped_v`). The window opens after the inverter's edge at every corner, and the state after the trip does not depend on the code. The average over 1 us was needed because in schematic transients of commit 5719323 at tt and at ff -40 C the supply carried a ripple of about 1 uA peak to peak with a period of about 24 ns. A schematic transient at tt traced it to the reference regulator, whose output `rgate` rang by 0.2 V peak to peak (0.22 V on `rgate` and 0.12 V on `rx` between 3 and 4 us in a transient of the whole block) while the ramp itself moved by 0.05 mV peak to peak. The regulator's output drives the pass device's gate, whose source follows into the 1.06 Mohm resistor, so the loop has two poles within a decade near 30 MHz. Commit fc9bca7 put a 16 x 16 um MIM (0.52 pF) on `rgate`, which makes that pole dominant: the same transient shows no ripple on `rgate` or `rx` to the printed 1 uV, and `rx` reaches 0.54 V 1.34 us after `en`, well inside the 4 us reset. `tests/test_slope_comparator.py` runs the reference alone at tt with and without the MIM (under 1 mV against over 20 mV of ripple on `rgate`). `signoff sim signoff/slope_comparator.toml tripped -j 2 --out build/lead_tripped` on the views of commit fc9bca7 gave 23.77 to 24.49 uA after the trip, within 0.003 uA of the second supply column below.
 
 With the inverter's pull-up of 0.84/0.15 um, `out` stopped at 1.18 to 1.20 V at the three ss 125 C corners, and the pull-up carried 3.6 to 4.2 uA, so the block drew 28.1 to 28.5 uA after every trip against 24.4 to 24.5 uA in reset. The pull-up is now a weak long pfet of 0.42/1 um (`INVERTER_PULLUP` in `src/aal/slope_comparator.py`), which moves the inverter's switching point below the stage's high output at the slowest corner.
 
@@ -272,16 +273,16 @@ With the inverter's pull-up of 0.84/0.15 um, `out` stopped at 1.18 to 1.20 V at 
 | ss_cold_rc_high | 23.77 | 23.77 | 0.06 | under 0.001 | 1.286 |
 | tt_cold | 23.91 | 23.91 | 0.31 | under 0.001 | 1.324 |
 
-The supply columns come from `signoff sim signoff/slope_comparator.toml tripped -j 2` on the extracted netlist, once on the views of commit a232f50 with the old pull-up (`--out build/tile_figures/tripped_before`) and once on the views of this change (`--out build/tile_figures/tripped_after`). The shares come from a scratch copy of the bench, run with `signoff sim --schematic` on the same two netlists, that also averages the drain current of every transistor whose source is on `vdd`. The sum of those branches equals the bench's supply within 0.004 uA at every corner in both runs, and of the 24.2 uA at tt, 20.7 uA goes to the stage, 1.97 uA to the buffer, 0.98 uA to the regulator, 0.51 uA to the reference and 0.06 uA to the ramp.
+The supply columns come from `signoff sim signoff/slope_comparator.toml tripped -j 2` on the extracted netlist, once on the views of commit a232f50 with the old pull-up (`--out build/tile_figures/tripped_before`) and once on the views of commit 5719323 (`--out build/tile_figures/tripped_after`). The shares come from a scratch copy of the bench, run with `signoff sim --schematic` on the same two netlists, that also averages the drain current of every transistor whose source is on `vdd`. The sum of those branches equals the bench's supply within 0.004 uA at every corner in both runs, and of the 24.2 uA at tt, 20.7 uA goes to the stage, 1.97 uA to the buffer, 0.98 uA to the regulator, 0.51 uA to the reference and 0.06 uA to the ramp.
 
-The weak pull-up moves the inverter's switching point (`out` where `trip` crosses 0.9 V) from 0.84 to 0.95 V down to 0.68 to 0.79 V on the extracted layout. `trip` now falls from 90 % to 10 % in 41 to 79 ns, against 68 to 122 ns before, and stays within 0.3 mV of `vss` in the window, where the old inverter left it at 28 to 34 mV at the ss 125 C corners. Every trip comes 0.04 to 0.14 us earlier, which the linearity rows cancel and the full-scale count does not. The conversion bench on the extracted views of commit a232f50 with the old pull-up (`signoff sim` of a scratch copy of the configuration, `--out build/tile_figures/conversion_before`) gave the first of each pair below, and the sign-off of this change the second.
+The weak pull-up moves the inverter's switching point (`out` where `trip` crosses 0.9 V) from 0.84 to 0.95 V down to 0.68 to 0.79 V on the extracted layout. `trip` now falls from 90 % to 10 % in 41 to 79 ns, against 68 to 122 ns before, and stays within 0.3 mV of `vss` in the window, where the old inverter left it at 28 to 34 mV at the ss 125 C corners. Every trip comes 0.04 to 0.14 us earlier, which the linearity rows cancel and the full-scale count does not. The conversion bench on the extracted views of commit a232f50 with the old pull-up (`signoff sim` of a scratch copy of the configuration, `--out build/tile_figures/conversion_before`) gave the first of each pair below, and the sign-off of commit 5719323 the second.
 
 | Row | tt | ss_hot | ff_cold | ss_hot_rc_low | ff_cold_rc_high | ff_cold_rc_low | ss_hot_rc_high | ss_cold_rc_high | tt_cold |
 |---|---|---|---|---|---|---|---|---|---|
 | edges to the trip at code 253 | 375, 373 | 377, 375 | 374, 372 | 287, 285 | 479, 478 | 283, 282 | 483, 481 | 480, 479 | 374, 373 |
 | mid-scale error (LSB) | 0.117, 0.117 | 0.095, 0.095 | 0.132, 0.135 | 0.095, 0.095 | 0.131, 0.134 | 0.133, 0.137 | 0.094, 0.094 | 0.139, 0.138 | 0.144, 0.144 |
 
-The step near zero moved by at most 0.00005 LSB and the span by at most 0.05 counts. The sign-off of this change met every binding row at the nine corners after extraction, with a mid-scale error of 0.094 to 0.144 LSB, a step near zero of 0.0016 to 0.0024 LSB, 282 to 481 edges to the trip at code 253, spans of 252.5 to 428.9 counts and a supply in reset of 24.08 to 24.55 uA.
+The step near zero moved by at most 0.00005 LSB and the span by at most 0.05 counts. The sign-off of commit 5719323 met every binding row at the nine corners after extraction, with a mid-scale error of 0.094 to 0.144 LSB, a step near zero of 0.0016 to 0.0024 LSB, 282 to 481 edges to the trip at code 253, spans of 252.5 to 428.9 counts and a supply in reset of 24.08 to 24.55 uA.
 
 ### Offset
 
