@@ -383,7 +383,8 @@ def size(spec_path, tables_folder, out):
     stage_devices = sizing.device_set(stage_spec, chosen)
     runs = Path(out).parent / f".{Path(out).name}-runs"
     try:
-        design, corners = size_ramp(spec, kit, runs)
+        with ngspice.discarded(runs):
+            design, corners = size_ramp(spec, kit, runs)
         for corner in spec["corners"]:
             corners[corner["name"]]["supply_ua"] = supply(stage_spec, kit, stage_devices, design, corner)
     except (ngspice.NgspiceError, tables.TableError) as error:
