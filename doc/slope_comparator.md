@@ -161,52 +161,52 @@ The gain-error stretch row stays unmet: an untrimmed span that keeps 200 counts 
 
 ## Crossings
 
-The conversion and supply benches were run once, outside CI, on the extracted netlist of the signed block at the crossings of process, temperature, supply and the kit's resistor and capacitor sections that the specification's ranges allow. The views are those of commit a232f50 (written by `aal size slope-comparator` and `aal layout slope-comparator` of that commit's sources into `build/slope_crossings/views/`, because `build/` then held views of uncommitted changes). Their resistor is 144.42 um long, and the ramp of 4.134 pF is charged by 65.1 nA at tt. The views were copied to `build/slope_crossings/block/` (layout SHA-256 beginning e95da0631781, stage layout e380ff0ff0f3, netlist 878b3c9f6212) before the runs, so that a rebuild of `build/` cannot change them. The study's configuration `build/slope_crossings/slope_comparator_crossings.toml` includes the locked limits, adds the crossings as corners of their own, and points the cell and the benches at the copy. Every binding row of the locked limits is judged at every crossing, and the stretch rows are left out. Every figure below comes from `taskset -c 6,7 .venv/bin/python tools/crossings.py --block slope_comparator --copy-block --views build/slope_crossings/views` through the two calls listed at the end of this section, each with `-j 2`.
+The conversion and supply benches were run once, outside CI, on the extracted netlist of the signed block at the crossings of process, temperature, supply and the kit's resistor and capacitor sections that the specification's ranges allow. The views are those of commit fc9bca7. Their resistor is 144.42 um long, and the ramp of 4.134 pF is charged by 65.1 nA at tt. The views were copied to `build/slope_crossings/block/` (layout SHA-256 beginning ae1241781320, stage layout e380ff0ff0f3, netlist 45deca945138) before the runs, so that a rebuild of `build/` cannot change them. The study's configuration `build/slope_crossings/slope_comparator_crossings.toml` includes the locked limits, adds the crossings as corners of their own, and points the cell and the benches at the copy. Every binding row of the locked limits is judged at every crossing, and the stretch rows are left out. Every figure below comes from `taskset -c 6,7 .venv/bin/python tools/crossings.py --block slope_comparator --copy-block --views build` through the two calls listed at the end of this section, each with `-j 2`.
 
-All 20 crossings meet every binding row. The least margin is that of overflow at fs_hot_rc_high, 500 counts against <= 511 counts, 11 counts or 2.2 % inside the limit. The figure with the least margin of each row is set in bold.
+All 20 crossings meet every binding row. The least margin is that of overflow at fs_hot_rc_high, 496 counts against <= 511 counts, 15 counts or 2.9 % inside the limit. The figure with the least margin of each row is set in bold.
 
 | Row | Limit | Crossing with the least margin | Figure | Margin |
 |---|---|---|---|---|
 | inl | within -1 to 1 LSB | ss_cold_1v71 | 0.240 LSB | 0.760 LSB (76.0 %) |
-| dnl_zero | within -0.5 to 0.5 LSB | ss_cold_1v71 | 0.0070 LSB | 0.4930 LSB (98.6 %) |
-| overflow | <= 511 counts | fs_hot_rc_high | 500 counts | 11 counts (2.2 %) |
+| dnl_zero | within -0.5 to 0.5 LSB | ss_cold_1v71 | 0.0071 LSB | 0.4929 LSB (98.6 %) |
+| overflow | <= 511 counts | fs_hot_rc_high | 496 counts | 15 counts (2.9 %) |
 | span | >= 200 counts | fs_cold_rc_low | 252.6 counts | 52.6 counts (26.3 %) |
 | supply | <= 26 uA | ff_hot_rc_low_1v71 | 24.54 uA | 1.46 uA (5.6 %) |
 
 | Crossing | Process | Temperature (C) | Supply (V) | Sections (res, cap) | Mid-scale error (LSB), within -1 to 1 | Step near zero (LSB), within -0.5 to 0.5 | Edges to the trip at code 253, <= 511 | Span (counts), >= 200 | Supply current (uA), <= 26 |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rc_low | ss | -40 | 1.8 | low | 0.143 | 0.0024 | 284 | 252.7 | 24.26 |
-| ss_cold | ss | -40 | 1.8 | typical | 0.140 | 0.0024 | 374 | 333.9 | 24.16 |
-| ss_cold_rc_high | ss | -40 | 1.8 | high | 0.138 | 0.0024 | 480 | 428.4 | 24.08 |
-| ff_hot_rc_low_1v71 | ff | 125 | 1.71 | low | 0.104 | 0.0018 | 288 | 255.7 | **24.54** |
-| ff_hot_rc_high_1v71 | ff | 125 | 1.71 | high | 0.102 | 0.0017 | 487 | 434.2 | 24.37 |
-| sf_cold_rc_low | sf | -40 | 1.8 | low | 0.165 | 0.0034 | 283 | 252.7 | 24.19 |
-| sf_cold_rc_high | sf | -40 | 1.8 | high | 0.157 | 0.0032 | 479 | 428.4 | 24.01 |
-| sf_room_rc_low | sf | 27 | 1.8 | low | 0.112 | 0.0020 | 284 | 252.7 | 24.38 |
-| sf_room_rc_high | sf | 27 | 1.8 | high | 0.111 | 0.0019 | 481 | 428.2 | 24.21 |
-| sf_hot_rc_low | sf | 125 | 1.8 | low | 0.088 | 0.0016 | 285 | 252.7 | 24.53 |
-| sf_hot_rc_high | sf | 125 | 1.8 | high | 0.088 | 0.0015 | 482 | 428.0 | 24.36 |
-| fs_cold_rc_low | fs | -40 | 1.8 | low | 0.130 | 0.0022 | 284 | **252.6** | 24.34 |
-| fs_cold_rc_high | fs | -40 | 1.8 | high | 0.128 | 0.0021 | 480 | 428.1 | 24.16 |
-| fs_room_rc_low | fs | 27 | 1.8 | low | 0.117 | 0.0020 | 285 | 252.9 | 24.46 |
-| fs_room_rc_high | fs | 27 | 1.8 | high | 0.115 | 0.0019 | 482 | 428.5 | 24.29 |
-| fs_hot_rc_low | fs | 125 | 1.8 | low | 0.096 | 0.0016 | 296 | 261.6 | 24.44 |
-| fs_hot_rc_high | fs | 125 | 1.8 | high | 0.096 | 0.0016 | **500** | 442.9 | 24.27 |
-| tt_cold | tt | -40 | 1.8 | typical | 0.144 | 0.0024 | 374 | 333.7 | 24.18 |
-| tt_hot | tt | 125 | 1.8 | typical | 0.094 | 0.0016 | 378 | 334.9 | 24.46 |
-| ss_cold_1v71 | ss | -40 | 1.71 | typical | **0.240** | **0.0070** | 374 | 334.9 | 23.83 |
+| ss_cold_rc_low | ss | -40 | 1.8 | low | 0.143 | 0.0026 | 283 | 252.7 | 24.26 |
+| ss_cold | ss | -40 | 1.8 | typical | 0.141 | 0.0025 | 373 | 333.9 | 24.16 |
+| ss_cold_rc_high | ss | -40 | 1.8 | high | 0.139 | 0.0024 | 479 | 428.4 | 24.08 |
+| ff_hot_rc_low_1v71 | ff | 125 | 1.71 | low | 0.104 | 0.0019 | 285 | 255.7 | **24.54** |
+| ff_hot_rc_high_1v71 | ff | 125 | 1.71 | high | 0.102 | 0.0018 | 484 | 434.2 | 24.37 |
+| sf_cold_rc_low | sf | -40 | 1.8 | low | 0.165 | 0.0035 | 282 | 252.7 | 24.19 |
+| sf_cold_rc_high | sf | -40 | 1.8 | high | 0.157 | 0.0032 | 478 | 428.4 | 24.01 |
+| sf_room_rc_low | sf | 27 | 1.8 | low | 0.112 | 0.0020 | 283 | 252.7 | 24.38 |
+| sf_room_rc_high | sf | 27 | 1.8 | high | 0.111 | 0.0019 | 478 | 428.3 | 24.21 |
+| sf_hot_rc_low | sf | 125 | 1.8 | low | 0.087 | 0.0016 | 283 | 252.7 | 24.53 |
+| sf_hot_rc_high | sf | 125 | 1.8 | high | 0.088 | 0.0015 | 479 | 428.0 | 24.36 |
+| fs_cold_rc_low | fs | -40 | 1.8 | low | 0.130 | 0.0021 | 283 | **252.6** | 24.34 |
+| fs_cold_rc_high | fs | -40 | 1.8 | high | 0.128 | 0.0021 | 478 | 428.1 | 24.16 |
+| fs_room_rc_low | fs | 27 | 1.8 | low | 0.117 | 0.0019 | 284 | 252.9 | 24.46 |
+| fs_room_rc_high | fs | 27 | 1.8 | high | 0.115 | 0.0018 | 479 | 428.5 | 24.29 |
+| fs_hot_rc_low | fs | 125 | 1.8 | low | 0.096 | 0.0017 | 294 | 261.7 | 24.44 |
+| fs_hot_rc_high | fs | 125 | 1.8 | high | 0.096 | 0.0016 | **496** | 442.9 | 24.27 |
+| tt_cold | tt | -40 | 1.8 | typical | 0.145 | 0.0024 | 373 | 333.8 | 24.18 |
+| tt_hot | tt | 125 | 1.8 | typical | 0.094 | 0.0016 | 375 | 335.0 | 24.46 |
+| ss_cold_1v71 | ss | -40 | 1.71 | typical | **0.240** | **0.0071** | 373 | 334.9 | 23.83 |
 
 The same copy gave these figures at the locked corners of the specification.
 
 | Corner | Process | Temperature (C) | Supply (V) | Sections (res, cap) | Mid-scale error (LSB), within -1 to 1 | Step near zero (LSB), within -0.5 to 0.5 | Edges to the trip at code 253, <= 511 | Span (counts), >= 200 | Supply current (uA), <= 26 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 27 | 1.8 | typical | 0.117 | 0.0019 | 375 | 333.8 | 24.33 |
-| ss_hot | ss | 125 | 1.8 | typical | 0.095 | 0.0016 | 377 | 334.5 | 24.45 |
-| ff_cold | ff | -40 | 1.8 | typical | 0.132 | 0.0024 | 374 | 333.6 | 24.20 |
-| ss_hot_rc_low | ss | 125 | 1.8 | low | 0.095 | 0.0017 | 287 | 253.4 | 24.55 |
-| ff_cold_rc_high | ff | -40 | 1.8 | high | 0.131 | 0.0023 | 479 | 428.0 | 24.12 |
-| ff_cold_rc_low | ff | -40 | 1.8 | low | 0.133 | 0.0023 | 283 | 252.5 | 24.30 |
-| ss_hot_rc_high | ss | 125 | 1.8 | high | 0.094 | 0.0016 | 483 | 428.9 | 24.37 |
+| tt | tt | 27 | 1.8 | typical | 0.117 | 0.0019 | 373 | 333.8 | 24.33 |
+| ss_hot | ss | 125 | 1.8 | typical | 0.094 | 0.0016 | 375 | 334.5 | 24.45 |
+| ff_cold | ff | -40 | 1.8 | typical | 0.131 | 0.0024 | 372 | 333.6 | 24.20 |
+| ss_hot_rc_low | ss | 125 | 1.8 | low | 0.095 | 0.0017 | 285 | 253.4 | 24.55 |
+| ff_cold_rc_high | ff | -40 | 1.8 | high | 0.130 | 0.0022 | 478 | 428.1 | 24.12 |
+| ff_cold_rc_low | ff | -40 | 1.8 | low | 0.131 | 0.0024 | 282 | 252.5 | 24.30 |
+| ss_hot_rc_high | ss | 125 | 1.8 | high | 0.094 | 0.0016 | 481 | 428.9 | 24.37 |
 
 | Corners | Command |
 |---|---|
