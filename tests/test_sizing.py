@@ -306,3 +306,15 @@ def test_offset_sigma_against_a_hand_calculation(sized):
     hand = math.sqrt(2 * avt_p ** 2 / pair_area + 2 * (gm3 / gm1) ** 2 * avt_n ** 2 / load_area)
     assert tt["figures"]["offset.sigma_mv"] == pytest.approx(hand, rel=0.02)
     assert 0.3 < hand < 1.0
+
+
+def test_every_block_reads_its_spec_file_without_importing_another_block():
+    import ast
+
+    package = Path(__file__).resolve().parents[1] / "src" / "aal"
+    blocks = {"ota5t", "slope_comparator", "trimmed_comparator", "flash_adc"}
+    for path in package.glob("*.py"):
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Attribute) and node.attr == "read_toml" and isinstance(node.value, ast.Name):
+                assert node.value.id not in blocks, f"{path.name} reads a file through block {node.value.id}"

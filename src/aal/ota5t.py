@@ -5,12 +5,12 @@ import math
 import os
 import shutil
 import tempfile
-import tomllib
 from pathlib import Path
 
 import jinja2
 
 from .layout.geometry import SD_END_UM, SD_INNER_UM
+from .specfile import read_toml
 
 CELL = "ota5t"
 PORTS = ("vdd", "vss", "inp", "inn", "out", "ibias", "en")
@@ -72,20 +72,10 @@ def _keys(path, prefix, table, wanted):
         raise SizesError(f"{path}: {prefix}{missing[0]}: missing")
 
 
-def read_toml(path, error=SizesError):
-    """A TOML file as a table; a missing or garbled file raises error with the path."""
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise error(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as cause:
-        raise error(f"{path}: not a TOML file ({cause})") from None
-
-
 def read_sizes(path):
     """The stage and its devices from a sizes file, checked whole before anything is written."""
     path = Path(path)
-    data = read_toml(path)
+    data = read_toml(path, SizesError)
     _keys(path, "", data, ("stage", "device"))
     stage = data["stage"]
     _keys(path, "stage.", stage, STAGE_KEYS)

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import ngspice, ota5t, tables
 from .smallsignal import Network, crossing, phase_at
+from .specfile import read_toml
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -95,7 +96,7 @@ def check_table(path, where, value, wanted):
 def read_spec(path):
     """The design choices of a sizing specification, checked whole, with the limits file that it names."""
     path = Path(path)
-    spec = check_table(path, "", ota5t.read_toml(path, SpecError), SCHEMA)
+    spec = check_table(path, "", read_toml(path, SpecError), SCHEMA)
 
     units = spec["stage"]["itail_ua"] / spec["stage"]["iref_ua"]
     if abs(units - round(units)) > 1e-9:
@@ -123,7 +124,7 @@ def read_spec(path):
     wiring_path = path.parent / spec["wiring"]
     if not wiring_path.is_file():
         raise SpecError(f"{path}: wiring: no such file {wiring_path}")
-    spec["wiring"] = check_table(wiring_path, "", ota5t.read_toml(wiring_path, SpecError), WIRING)["wiring"]
+    spec["wiring"] = check_table(wiring_path, "", read_toml(wiring_path, SpecError), WIRING)["wiring"]
     limits_path = (path.parent / spec["limits"]).resolve()
     spec["limits_path"] = limits_path
     spec["limits_name"] = spec["limits"]
@@ -137,7 +138,7 @@ def read_limits(path, spec_path):
     """Corners and rows of the locked limits file."""
     if not Path(path).is_file():
         raise SpecError(f"{spec_path}: limits: no such file {path}")
-    data = ota5t.read_toml(path, SpecError)
+    data = read_toml(path, SpecError)
     corners, rows = data.get("corner"), data.get("spec")
     if not isinstance(corners, list) or not corners or not isinstance(rows, list) or not rows:
         raise SpecError(f"{path}: needs [[corner]] and [[spec]] entries")

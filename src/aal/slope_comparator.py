@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from . import ngspice, ota5t, sizing, tables
+from .specfile import read_toml
 
 CELL = "slope_comparator"
 PORTS = ("vdd", "vss", "vin", "vref", "ibias", "en", "rst", "trip")
@@ -64,7 +65,7 @@ WIRING = {"wiring": {"ramp_ff": float, "run": str}}
 
 def read_spec(path):
     path = Path(path)
-    spec = sizing.check_table(path, "", ota5t.read_toml(path, SlopeError), SCHEMA)
+    spec = sizing.check_table(path, "", read_toml(path, SlopeError), SCHEMA)
     if spec["ramp"]["resistor_w"] != 0.35:
         raise SlopeError(f"{path}: ramp.resistor_w: the kit's res_xhigh_po subcircuit used here is 0.35 um wide, not {spec['ramp']['resistor_w']:g}")
     converter = spec["converter"]
@@ -81,7 +82,7 @@ def read_spec(path):
     wiring_path = path.parent / spec["wiring"]
     if not wiring_path.is_file():
         raise SlopeError(f"{path}: wiring: no such file {wiring_path}")
-    spec["wiring"] = sizing.check_table(wiring_path, "", ota5t.read_toml(wiring_path, SlopeError), WIRING)["wiring"]
+    spec["wiring"] = sizing.check_table(wiring_path, "", read_toml(wiring_path, SlopeError), WIRING)["wiring"]
     for key in ("limits", "configuration"):
         if not spec[f"{key}_path"].is_file():
             raise SlopeError(f"{path}: {key}: no such file {spec[f'{key}_path']}")
@@ -89,7 +90,7 @@ def read_spec(path):
 
     # corners that the sign-off configuration adds to the locked ones
     where = spec["configuration_path"]
-    added = ota5t.read_toml(where, SlopeError).get("corner", [])
+    added = read_toml(where, SlopeError).get("corner", [])
     if not isinstance(added, list):
         raise SlopeError(f"{where}: corner: must be a list of [[corner]] tables")
     names = {corner["name"] for corner in spec["corners"]}
