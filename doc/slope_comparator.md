@@ -99,7 +99,7 @@ The netlist names the six resistor segments in series, and LVS merges them. The 
 
 The ramp node never enters the channel. It leaves the trunks of the buffer's input and of the device cell's ramp net at the bottom edges of their cells and runs on one met4 bar to the top plates of the MIM row below: two 32 x 32 um units, whose bottom plates are joined on met3 and tied to `vss` from the buffer's `vss` trunk, and the pedestal unit (4.92 x 4.92 um), placed under the device cell's `rst` trunk. Only the `vss` and `rst` stubs to the bottom plates cross the bar, on met3. The regulator's compensation MIM (16 x 16 um) stands under the regulator, right of the ramp's bar, with `rgate` brought down on met4 from the regulator's output trunk and `vss` from its `vss` trunk. In the device cell the ramp's trunk stands next to the `vss` trunk and its tracks are the lowest of their rows, so that the rail-to-rail nets reach the ramp only where their risers cross a ramp track.
 
-`python -m aal.ramp_capacitance` on the extraction of commit 52a8c82 at tt (`signoff extract signoff/slope_comparator.toml`) found the two ramp units and the pedestal with their top plates on the ramp and their sizes as sized. The kit's hand calculation gives 4183.5 fF (2 x 2067.2 fF and 49.0 fF), which equals the sizer's capacitor, and the extracted ramp holds 4396.2 fF, 5.1 % more. Of the 212.7 fF of wiring on the ramp, 192.2 fF goes to `vss`, most of it Magic's met4-over-met3 capacitance under each unit's top plate (86.7 fF a unit in a scratch cell of the primitives), and the rest to the buffer's own nodes (`t` 5.6 fF, `m` 4.7 fF, `bout` 4.5 fF). The rail-to-rail nets couple 0.099 fF (`trip`), 0.058 fF (`en`) and 0.057 fF (`en_b`), and `rst` 2.63 fF, which falls with `rst` before every conversion and adds to the pedestal. The sign-off's figures are an area of 19679 um2, 1298.6 fF of wiring and 516 devices in LVS.
+`python -m aal.ramp_capacitance` on the extraction of commit 52a8c82 at tt (`signoff extract signoff/slope_comparator.toml`) found the two ramp units and the pedestal with their top plates on the ramp and their sizes as sized. The kit's hand calculation gives 4183.5 fF (2 x 2067.2 fF and 49.0 fF), which equals the sizer's capacitor, and the extracted ramp holds 4396.2 fF, 5.1 % more. Of the 212.7 fF of wiring on the ramp, 192.2 fF goes to `vss`, most of it Magic's met4-over-met3 capacitance under each unit's top plate (86.7 fF a unit in the extraction of a scratch cell that held the primitives alone, which is not kept), and the rest to the buffer's own nodes (`t` 5.6 fF, `m` 4.7 fF, `bout` 4.5 fF). The rail-to-rail nets couple 0.099 fF (`trip`), 0.058 fF (`en`) and 0.057 fF (`en_b`), and `rst` 2.63 fF, which falls with `rst` before every conversion and adds to the pedestal. The sign-off of that commit gave an area of 19679 um2, 1298.6 fF of wiring and 516 devices in LVS; with the regulator's compensation (commit fc9bca7) LVS matches 517 devices.
 
 ## Sign-off after extraction
 
