@@ -127,10 +127,6 @@ class Placed:
     offset: tuple
     exits: dict            # net: (x, y) in the block's coordinates
 
-    def box(self, inner):
-        dx, dy = self.offset
-        return Box(inner.x0 + dx, inner.y0 + dy, inner.x1 + dx, inner.y1 + dy)
-
 
 @dataclass
 class Drawn:
@@ -238,10 +234,9 @@ def draw(record, stage_cell=None):
         "slope_resistor": resistor_cell(record["ramp"]["resistor_l_um"], record["resistor_segments"]),
     }
     drawn.cells = cells
-    port_nets = {"rampbuf": {"inp": "ramp", "inn": "bout", "out": "bout", "vss@bottom": "vss"},
-                 "regota": {"inp": "vref", "inn": "rx", "out": "rgate", "out@bottom": "rgate", "vss@bottom": "vss"},
-                 "slope_devices": {"rst@bottom": "rst@bottom", "vss@bottom": "vss@bottom"},
-                 "slope_resistor": {}}
+    # the block's net of each cell port that leaves at the top, where the two differ
+    port_nets = {"rampbuf": {"inn": "bout", "out": "bout"}, "regota": {"inp": "vref", "inn": "rx", "out": "rgate"},
+                 "slope_devices": {}, "slope_resistor": {}}
 
     # the stage and its drops into the channel
     drops = stage_drops(stage)
@@ -320,7 +315,7 @@ def draw(record, stage_cell=None):
         cap = mim_cap(canvas, x, caps_top - grow - side, side, side)
         drawn.caps.append(("vss", cap))
         x += side + 2 * grow + CAP_GAP
-    x_rst = next(exit for item, exit in ((item, item.exits.get("rst@bottom")) for item in drawn.placed) if exit)[0]
+    x_rst = next(item.exits["rst@bottom"][0] for item in drawn.placed if item.name == "slope_devices")
     x = max(x, x_rst - kick // 2)
     cap = mim_cap(canvas, x, caps_top - grow - kick, kick, kick)
     drawn.caps.append(("rst", cap))
