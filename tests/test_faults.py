@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import tomllib
@@ -9,9 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def test_every_patch_is_a_listed_fault():
-    listed = sorted(fault["patch"] for name in ("ota5t.toml", "slope_comparator.toml")
-                    for fault in tomllib.loads((ROOT / "signoff" / name).read_text())["fault"] if "patch" in fault)
+def test_every_patch_is_a_listed_fault_or_applied_by_a_test():
+    listed = {fault["patch"] for path in sorted((ROOT / "signoff").glob("*.toml"))
+              for fault in tomllib.loads(path.read_text()).get("fault", []) if "patch" in fault}
+    tests = "".join(path.read_text() for path in sorted((ROOT / "tests").glob("test_*.py")) if path.name != "test_faults.py")
+    listed |= {f"tests/faults/{name}" for name in re.findall(r"\b(\w+\.patch)\b", tests)}
+    listed = sorted(listed)
     assert listed == [path.relative_to(ROOT).as_posix() for path in PATCHES]
 
 

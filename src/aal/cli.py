@@ -21,6 +21,8 @@ class UsageError(Exception):
 def size(arguments):
     if arguments.block == "slope-comparator":
         return size_slope(arguments)
+    if arguments.block == "trimmed-comparator":
+        return size_trimmed(arguments)
     if arguments.block != "ota5t":
         raise UsageError(f"unknown block {arguments.block!r} (known: ota5t, slope-comparator)")
     chosen = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--spec", arguments.spec)) if value]
@@ -68,6 +70,22 @@ def size_slope(arguments):
     except sizing.SizingError as error:
         raise UsageError(str(error)) from None
     print(f"slope_comparator: netlist, benches, pin list and sizing written to {folder}/")
+    return 0
+
+
+def size_trimmed(arguments):
+    from . import sizing, trimmed_comparator
+
+    stray = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--json", arguments.json),
+                                      ("--pair-scale", arguments.pair_scale != 1.0)) if value]
+    if stray:
+        raise UsageError(f"{stray[0]} does not go with trimmed-comparator")
+    try:
+        folder = trimmed_comparator.size(arguments.spec or "specs/trimmed_comparator.toml", arguments.tables or BUILD,
+                                         arguments.out or BUILD / "trimmed_comparator")
+    except (sizing.SizingError, trimmed_comparator.TrimError) as error:
+        raise UsageError(str(error)) from None
+    print(f"trimmed_comparator: netlist, benches, pin list and sizing written to {folder}/")
     return 0
 
 

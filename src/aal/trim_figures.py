@@ -1,0 +1,124 @@
+"""Figures of the trimmed comparator's benches from their run.log: python -m aal.trim_figures BENCH [LOG]."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BITS = (4, 3, 2, 1, 0)
+CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (-1, 0), (-2, -1), (-4, -3), (-8, -7), (-16, -15))
+FULL = 31
+DRIFT_TEMPS = (-40, 125)
+# the untrimmed threshold and the one at code 0 after every reset come from the same draw and the same point
+SAME_DRAW_MV = 0.001
+LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
+
+
+class FigureError(ValueError):
+    """A log that can't give the figures: a line missing, garbled or printed twice, or a search that does not add up."""
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
+
+
+def read_values(text, names, where="run.log"):
+    """{name: value} of the wanted names, each printed exactly once as 'name = number'."""
+    found = {}
+    for name, value in LINE.findall(text):
+        if name not in names:
+            continue
+        if name in found:
+            raise FigureError(f"{where}: {name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FigureError(f"{where}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise FigureError(f"{where}: {name} is {found[name]}")
+    for line in text.splitlines():
+        head = line.split("=")[0].strip()
+        if head in names and not LINE.match(line):
+            raise FigureError(f"{where}: garbled line {line.strip()!r}")
+    if missing := [name for name in names if name not in found]:
+        raise FigureError(f"{where}: no {missing[0]}; the run did not finish")
+    return found
+
+
+def decision(values, name):
+    value = values[name]
+    if value not in (0.0, 1.0):
+        raise FigureError(f"{name} = {value:g} is no decision of 0 or 1")
+    return int(value)
+
+
+def searched_code(values):
+    """The signed code that the decisions give: the sign from code 0, then each bit kept unless the decision changed."""
+    first = decision(values, "decision_s")
+    magnitude = sum(1 << bit for bit in BITS if decision(values, f"decision_{bit}") == first)
+    return -magnitude if first else magnitude
+
+
+def carry_steps(thresholds):
+    """Steps in mV across the carries, each in the direction of the code."""
+    return [thresholds[high] - thresholds[low] for low, high in CARRIES]
+
+
+def calibration(text, where="run.log"):
+    names = (["untrimmed_mv", "final_mv", "decision_s"] + [f"decision_{bit}" for bit in BITS]
+             + [f"th_{code_name(code)}_mv" for code in sorted({code for pair in CARRIES for code in pair})])
+    values = read_values(text, names, where)
+    thresholds = {code: values[f"th_{code_name(code)}_mv"] for pair in CARRIES for code in pair}
+    if abs(thresholds[0] - values["untrimmed_mv"]) > SAME_DRAW_MV:
+        raise FigureError(f"{where}: the threshold at code 0 after the resets is {thresholds[0]:.6f} mV against "
+                          f"{values['untrimmed_mv']:.6f} mV before them; the mismatch draw did not survive reset")
+    steps = carry_steps(thresholds)
+    return {"residual_mv": values["final_mv"], "code": searched_code(values), "untrimmed_mv": values["untrimmed_mv"],
+            "step_max_mv": max(steps), "step_min_mv": min(steps)}
+
+
+def codes(text, where="run.log"):
+    names = [f"th_{code_name(code)}_mv" for code in range(-FULL, FULL + 1)]
+    values = read_values(text, names, where)
+    thresholds = [values[name] for name in names]
+    steps = [high - low for low, high in zip(thresholds, thresholds[1:])]
+    middle = thresholds[FULL]
+    return {"range_mv": min(middle - thresholds[0], thresholds[-1] - middle), "step_min_mv": min(steps),
+            "step_max_mv": max(steps), "step_mean_mv": (thresholds[-1] - thresholds[0]) / (2 * FULL), "offset_mv": middle}
+
+
+def drift(text, where="run.log"):
+    names = ["final_mv", "decision_s"] + [f"decision_{bit}" for bit in BITS] + [
+        f"held_{'m' if temp < 0 else 'p'}{abs(temp)}_mv" for temp in DRIFT_TEMPS]
+    values = read_values(text, names, where)
+    held = [values[name] for name in names[-len(DRIFT_TEMPS):]]
+    return {"drift_mv": max(held, key=abs), "code": searched_code(values), "residual_mv": values["final_mv"]}
+
+
+BENCHES = {"calibration": calibration, "codes": codes, "drift": drift}
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if not arguments or arguments[0] not in BENCHES or len(arguments) > 2:
+        print(f"usage: python -m aal.trim_figures {'|'.join(BENCHES)} [LOG]", file=sys.stderr)
+        return 2
+    path = Path(arguments[1]) if len(arguments) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        print(f"trim_figures: {path}: no such file", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[arguments[0]](text, str(path))
+    except FigureError as error:
+        print(f"trim_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,279 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from aal import ngspice, trim_figures, trimmed_comparator
+from aal.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "trimmed_comparator.toml"
+CARRIED = sorted({code for pair in trim_figures.CARRIES for code in pair})
+
+
+# logs for the post script
+
+def calibration_log(untrimmed=0.5, final=0.12, decisions=(1, 0, 0, 1, 1, 1), steps=None, zero=None):
+    steps = steps or {pair: 0.2 for pair in trim_figures.CARRIES}
+    thresholds = {0: untrimmed if zero is None else zero}
+    for low, high in sorted((pair for pair in trim_figures.CARRIES if pair[0] >= 0), key=lambda pair: pair[0]):
+        thresholds.setdefault(low, thresholds[0] + 0.2 * low)
+        thresholds[high] = thresholds[low] + steps[low, high]
+    for low, high in sorted((pair for pair in trim_figures.CARRIES if pair[1] <= 0), key=lambda pair: -pair[1]):
+        thresholds.setdefault(high, thresholds[0] + 0.2 * high)
+        thresholds[low] = thresholds[high] - steps[low, high]
+    lines = [f"untrimmed_mv = {untrimmed:.6e}", f"decision_s = {decisions[0]:.6e}"]
+    lines += [f"decision_{bit} = {value:.6e}" for bit, value in zip(trim_figures.BITS, decisions[1:])]
+    lines.append(f"final_mv = {final:.6e}")
+    lines += [f"th_{trim_figures.code_name(code)}_mv = {thresholds[code]:.6e}" for code in CARRIED]
+    return "\n".join(lines) + "\n"
+
+
+def codes_log(thresholds):
+    return "".join(f"th_{trim_figures.code_name(code)}_mv = {value:.6e}\n"
+                   for code, value in zip(range(-31, 32), thresholds))
+
+
+def test_a_residual_just_past_the_limit_is_reported_as_it_is():
+    figures = trim_figures.calibration(calibration_log(final=0.3001))
+    assert figures["residual_mv"] == pytest.approx(0.3001)
+    assert trim_figures.calibration(calibration_log(final=-0.3001))["residual_mv"] == pytest.approx(-0.3001)
+
+
+def test_the_code_comes_from_the_decisions_alone():
+    # the first decision high asks for a lower threshold, and bits 4 and 3 changed the decision
+    assert trim_figures.calibration(calibration_log(decisions=(1, 0, 0, 1, 1, 1)))["code"] == -7
+    assert trim_figures.calibration(calibration_log(decisions=(0, 1, 0, 1, 1, 0)))["code"] == 9
+    with pytest.raises(trim_figures.FigureError, match="no decision of 0 or 1"):
+        trim_figures.calibration(calibration_log(decisions=(0.5, 1, 0, 1, 1, 0)))
+
+
+def test_unequal_steps_in_both_orders_give_the_same_maximum_and_minimum():
+    first, last = trim_figures.CARRIES[0], trim_figures.CARRIES[-1]
+    one = {pair: 0.2 for pair in trim_figures.CARRIES} | {first: 0.29, last: 0.11}
+    other = {pair: 0.2 for pair in trim_figures.CARRIES} | {first: 0.11, last: 0.29}
+    for steps in (one, other):
+        figures = trim_figures.calibration(calibration_log(steps=steps))
+        assert figures["step_max_mv"] == pytest.approx(0.29)
+        assert figures["step_min_mv"] == pytest.approx(0.11)
+
+
+def test_a_step_against_the_code_is_negative():
+    steps = {pair: 0.2 for pair in trim_figures.CARRIES} | {(7, 8): -0.05}
+    assert trim_figures.calibration(calibration_log(steps=steps))["step_min_mv"] == pytest.approx(-0.05)
+
+
+def test_codes_out_of_order_give_a_negative_smallest_step():
+    thresholds = [0.2 * code for code in range(-31, 32)]
+    thresholds[40], thresholds[41] = thresholds[41], thresholds[40]
+    figures = trim_figures.codes(codes_log(thresholds))
+    assert figures["step_min_mv"] == pytest.approx(-0.2)
+    assert figures["range_mv"] == pytest.approx(6.2)
+
+
+def test_the_range_is_the_smaller_side_in_both_orders():
+    down = [0.2 * code if code < 0 else 0.15 * code for code in range(-31, 32)]
+    up = [0.15 * code if code < 0 else 0.2 * code for code in range(-31, 32)]
+    for thresholds in (down, up):
+        assert trim_figures.codes(codes_log(thresholds))["range_mv"] == pytest.approx(4.65)
+
+
+def test_drift_keeps_the_larger_magnitude_in_both_orders():
+    for cold, hot in ((-0.3, 0.2), (0.2, -0.3)):
+        text = ("final_mv = 0.01\ndecision_s = 0\n" + "".join(f"decision_{bit} = 1\n" for bit in trim_figures.BITS)
+                + f"held_m40_mv = {cold}\nheld_p125_mv = {hot}\n")
+        assert trim_figures.drift(text)["drift_mv"] == pytest.approx(-0.3)
+
+
+def test_the_draw_must_survive_the_resets():
+    with pytest.raises(trim_figures.FigureError, match="did not survive reset"):
+        trim_figures.calibration(calibration_log(untrimmed=0.5, zero=0.52))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("final_mv", "finale_mv"), "no final_mv"),
+    (lambda text: text.replace("th_p16_mv = ", "th_p16_mv = 1.2.3"), "is not a number"),
+    (lambda text: text.replace("th_m8_mv = ", "th_m8_mv = ") + "th_m8_mv = 1.0\n", "printed twice"),
+    (lambda text: text.replace("decision_3 = 0.000000e+00", "decision_3 ="), "garbled line"),
+    (lambda text: "", "no untrimmed_mv"),
+])
+def test_a_missing_or_garbled_line_fails(tmp_path, capsys, change, words):
+    log = tmp_path / "run.log"
+    log.write_text(change(calibration_log()))
+    assert trim_figures.main(["calibration", str(log)]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_the_post_script_fails_without_a_log(tmp_path, capsys):
+    assert trim_figures.main(["codes", str(tmp_path / "run.log")]) == 1
+    assert "no such file" in capsys.readouterr().err
+    assert trim_figures.main(["nokit"]) == 2
+
+
+def test_the_post_script_prints_the_figures(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(calibration_log(final=0.3001))
+    assert trim_figures.main(["calibration", str(log)]) == 0
+    printed = capsys.readouterr().out
+    assert "residual_mv = 0.3001" in printed and "code = -7" in printed
+
+
+# the step check
+
+@pytest.mark.parametrize("simulated, passes", [(0.2, True), (0.2199, True), (0.2201, False), (0.1801, True),
+                                               (0.1799, False), (-0.2, False)])
+def test_the_step_check_fails_just_past_ten_percent(simulated, passes):
+    if passes:
+        trimmed_comparator.check_step(0.2, simulated)
+    else:
+        with pytest.raises(trimmed_comparator.TrimError, match="simulated mean step"):
+            trimmed_comparator.check_step(0.2, simulated)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(float("nan"), 0.2), (0.2, None), (0.0, 0.2)])
+def test_the_step_check_fails_without_numbers(predicted, simulated):
+    with pytest.raises(trimmed_comparator.TrimError):
+        trimmed_comparator.check_step(predicted, simulated)
+
+
+# the specification
+
+@pytest.mark.parametrize("old, new, words", [
+    ("bits = 5", "bits = 6", "trim.bits: the block has the pins t0 to t4"),
+    ("step_mv = 0.21", 'step_mv = "small"', "trim.step_mv"),
+    ("switch_l = 1.0", "switch_l = 0.1", "trim.switch_l: 0.1 um is below the kit's least 0.15 um"),
+    ('limits = "../signoff/trimmed_comparator.limits.toml"', 'limits = "../signoff/nokit.limits.toml"', "limits: no such file"),
+])
+def test_a_bad_specification_names_the_file_and_key(tmp_path, capsys, old, new, words):
+    (tmp_path / "specs").mkdir()
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "trimmed_comparator.limits.toml", tmp_path / "signoff")
+    text = SPEC.read_text()
+    assert old in text
+    spec = tmp_path / "specs" / "trimmed_comparator.toml"
+    spec.write_text(text.replace(old, new, 1))
+    assert main(["size", "trimmed-comparator", "--spec", str(spec), "--tables", str(ROOT / "build"),
+                 "--out", str(tmp_path / "out")]) == 2
+    error = capsys.readouterr().err
+    assert str(spec) in error and words in error
+    assert not (tmp_path / "out").exists()
+
+
+# the views, sized once
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trimmed") / "trimmed_comparator"
+    trimmed_comparator.size(SPEC, ROOT / "build", folder)
+    return folder
+
+
+def test_every_unit_has_its_own_long_switch_and_no_instance_takes_m(built):
+    netlist = (built / "trimmed_comparator.spice").read_text()
+    assert not re.search(r"\sm\s*=", netlist)
+    record = json.loads((built / "sizing.json").read_text())
+    switches = re.findall(r"^xmsw(\d)_\d+ u\d_\d+_0 t(\d)_b vdd vdd \S+ w=0.42 l=1$", netlist, re.M)
+    assert len(switches) == 31 and all(bit == gate for bit, gate in switches)
+    units = re.findall(r"^xmu\d_\d+_\d+ \S+ ibias ", netlist, re.M)
+    assert len(units) == 31 * record["trim"]["unit_stack"]
+    assert re.search(r"^xmtp trip out vdd vdd \S+ w=0.42 l=1$", netlist, re.M)
+
+
+def test_the_stage_is_written_unchanged_with_mir_brought_out(built):
+    netlist = (built / "trimmed_comparator.spice").read_text()
+    stage = netlist[netlist.index(".subckt ota5tm"):netlist.index(".ends ota5tm")]
+    record = json.loads((built / "sizing.json").read_text())
+    assert stage.splitlines()[0] == ".subckt ota5tm vdd vss inp inn out ibias en mir"
+    for name, device in record["stage"]["devices"].items():
+        found = re.findall(rf"^x{name}(?:_\d+)? (\S+) (\S+) (\S+) (\S+) \S+ w=(\S+) l=(\S+)", stage, re.M)
+        assert len(found) == device["fingers"]
+        assert {(float(w), float(l)) for *_, w, l in found} == {(device["w"], device["l"])}
+
+
+def test_the_search_reads_only_the_comparators_output(built):
+    deck = (built / "benches" / "calibration.sp").read_text()
+    search = deck[deck.index("* search on the comparator's output"):deck.index("* end of search")]
+    assert set(re.findall(r"\b[vi]\([^)]*\)", search)) == {"v(trip)", "v(vdd)"}
+    assert search.index("alter vgain dc=0") < search.index("\nop\n")
+    assert "alter vgain dc=1" not in search and "alter vlevel" not in search
+    commands = search.splitlines()
+    assert commands.count("reset") == 5 and sum(line.startswith("alterparam b") for line in commands) == 10
+
+
+def test_the_benches_have_title_lines_and_cover_the_rows(built):
+    for name in trimmed_comparator.BENCHES:
+        deck = (built / "benches" / f"{name}.sp").read_text()
+        assert deck.startswith(f"* trimmed_comparator ")
+        assert deck.rstrip().endswith(".end")
+    assert (built / "trimmed_comparator.pins").read_text().split()[4:6] == ["vdd", "inout"]
+
+
+# ngspice on the nominal netlist and one mismatch draw
+
+def deck_with(built, bench, section, control, seed=None):
+    body = (built / "benches" / f"{bench}.sp").read_text()
+    body = body[body.index(".param servo"):body.index(".control")]
+    header = [f"* trimmed_comparator test at {section}"]
+    if seed is not None:
+        header.append(f".option seed={seed}")
+    header += [f".lib {ngspice.kit_library()} {section}", ".temp 27", ".param vdd=1.8",
+               f".include {built / 'trimmed_comparator.spice'}"]
+    return "\n".join(header) + "\n" + body + ".control\n" + control + "\n.endc\n.end\n"
+
+
+def value(output, name):
+    found = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    assert found, f"no {name} in the output"
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_the_servo_agrees_with_a_dc_sweep(built, tmp_path, code):
+    alters = "".join(f"alter vt{bit} dc={1.8 if code >> bit & 1 else 0}\n" for bit in range(5))
+    control = (alters + "op\nlet servo_v = v(inp)\nprint servo_v\nlet low = servo_v - 3e-4\nlet high = servo_v + 3e-4\n"
+               "set low = \"$&low\"\nset high = \"$&high\"\nalter vgain dc=0\ndc vlevel $low $high 2e-6\n"
+               "meas dc swept_v find v(level) when v(trip)=0.9\n")
+    output = ngspice.run(deck_with(built, "codes", "tt", control), tmp_path / "sweep")
+    assert abs(value(output, "servo_v") - value(output, "swept_v")) < 5e-6
+
+
+def test_the_mismatch_draw_survives_reset(built, tmp_path):
+    control = ("op\nlet before_v = v(inp)\nprint before_v\nalterparam b4=1\nreset\nalterparam b4=0\nreset\nop\n"
+               "let after_v = v(inp)\nprint after_v\n")
+    drawn = ngspice.run(deck_with(built, "calibration", "tt_mm", control, seed=3), tmp_path / "draw")
+    nominal = ngspice.run(deck_with(built, "calibration", "tt", control), tmp_path / "nominal")
+    assert value(drawn, "before_v") == value(drawn, "after_v")
+    assert abs(value(drawn, "before_v") - value(nominal, "before_v")) > 1e-6
+
+
+def simulated_mean_step(folder, tmp_path):
+    control = (folder / "benches" / "codes.sp").read_text()
+    control = control[control.index(".control") + len(".control\n"):control.index(".endc")]
+    output = ngspice.run(deck_with(folder, "codes", "tt", control), tmp_path / "codes")
+    return trim_figures.codes(output)["step_mean_mv"]
+
+
+def test_the_predicted_step_agrees_with_the_simulated_mean_at_tt(built, tmp_path):
+    predicted = json.loads((built / "sizing.json").read_text())["corners"]["tt"]["step_mv"]
+    trimmed_comparator.check_step(predicted, simulated_mean_step(built, tmp_path))
+
+
+def test_a_trim_steered_the_wrong_way_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "src", copy / "src")
+    patch = ROOT / "tests" / "faults" / "trim_steered_wrong_way.patch"
+    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(patch)], check=True)
+    out = tmp_path / "trimmed_comparator"
+    subprocess.run([sys.executable, "-c", "import sys; from aal import trimmed_comparator as t; "
+                    "t.size(sys.argv[1], sys.argv[2], sys.argv[3])", str(SPEC), str(ROOT / "build"), str(out)],
+                   check=True, cwd=ROOT, env=os.environ | {"PYTHONPATH": str(copy / "src")},
+                   stdout=subprocess.DEVNULL)
+    assert "xmstm out ts tsum" in (out / "trimmed_comparator.spice").read_text()
+    predicted = json.loads((out / "sizing.json").read_text())["corners"]["tt"]["step_mv"]
+    with pytest.raises(trimmed_comparator.TrimError, match="simulated mean step"):
+        trimmed_comparator.check_step(predicted, simulated_mean_step(out, tmp_path))
