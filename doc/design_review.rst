@@ -119,3 +119,19 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - serious
      - A ``cap_mim_m3_1`` of 16 x 16 um (0.52 pF) from ``rgate`` to ``vss`` makes the output pole dominant; it is drawn under the regulator, away from the ramp's bar.
      - ``tests/test_slope_comparator.py`` runs the reference alone at tt with and without the MIM (under 1 mV against over 20 mV of ripple on ``rgate``); ``signoff run signoff/slope_comparator.toml -v -j 2`` on commit fc9bca7, SIGNOFF PASS with 517 devices in LVS.
+   * - The trimmed comparator's inverter must not conduct once the comparator has decided (finding 24).
+     - serious
+     - The inverter's pull-up is a weak long pfet of 0.42/1 um, as in the slope comparator.
+     - The supply row of ``signoff run signoff/trimmed_comparator.toml`` on the schematic of commit fb07ea2: at most 22.08 uA at codes -31 and +31 with ``inp`` 10 mV past the threshold, at all three corners (``doc/trimmed_comparator.md``).
+   * - A calibration at one temperature does not hold (finding 26).
+     - serious
+     - The calibration runs at every enable; the ``drift`` bench searches at 27 C and holds the code at -40 and 125 C.
+     - The drift stretch row on the schematic of commit fb07ea2: -0.063 mV at tt against 0.49 mV.
+   * - The search could read the thresholds instead of the comparator's output (finding 28).
+     - serious
+     - The calibration bench's search reads only ``trip`` against ``vdd``/2 with ``inp`` held at ``inn``, and its post script ``aal.trim_figures`` rebuilds the code from the printed decisions alone.
+     - ``tests/test_trimmed_comparator.py``: the search section of the deck probes only ``v(trip)`` and ``v(vdd)``, and the post script's cases.
+   * - A nominal minimum step cannot fail; unit mismatch is the real threat (finding 29).
+     - minor
+     - ``step_max`` and ``step_min`` are judged at the carries on 20 samples at each corner, and the 63-code table of the nominal comparator must keep 0.12 mV.
+     - The schematic sign-off of commit fb07ea2: carries 0.139 to 0.284 mV; the 63-code table caught 0.051 mV at ff_cold between codes -30 and -31, listed in ``doc/misses.md``.
