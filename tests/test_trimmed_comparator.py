@@ -157,7 +157,7 @@ def test_a_bad_specification_names_the_file_and_key(tmp_path, capsys, old, new, 
     assert old in text
     spec = tmp_path / "specs" / "trimmed_comparator.toml"
     spec.write_text(text.replace(old, new, 1))
-    assert main(["size", "trimmed-comparator", "--spec", str(spec), "--tables", str(ROOT / "build"),
+    assert main(["size", "trimmed-comparator", "--spec", str(spec), "--tables", str(tmp_path),
                  "--out", str(tmp_path / "out")]) == 2
     error = capsys.readouterr().err
     assert str(spec) in error and words in error
@@ -166,17 +166,39 @@ def test_a_bad_specification_names_the_file_and_key(tmp_path, capsys, old, new, 
 
 # the views, sized once
 
+def project(folder):
+    """The specifications and limits files in a folder, the stage's lengths cut to those of the reduced tables."""
+    (folder / "specs").mkdir(parents=True, exist_ok=True)
+    (folder / "signoff").mkdir(exist_ok=True)
+    for name in ("ota5t.limits.toml", "trimmed_comparator.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, folder / "signoff" / name)
+    shutil.copy(ROOT / "specs" / "ota5t_wiring.toml", folder / "specs" / "ota5t_wiring.toml")
+    stage = (ROOT / "specs" / "slope_preamp.toml").read_text()
+    stage = stage.replace("lengths = [0.5, 1.0, 2.0, 4.0]\n\n# mirror", "lengths = [1.0]\n\n# mirror")
+    stage = stage.replace("lengths = [0.5, 1.0, 2.0, 4.0]", "lengths = [4.0]")
+    (folder / "specs" / "slope_preamp.toml").write_text(stage)
+    shutil.copy(SPEC, folder / "specs" / "trimmed_comparator.toml")
+    return folder / "specs" / "trimmed_comparator.toml"
+
+
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def reduced(built, tmp_path_factory):
+    """A project folder of the block's specifications and the session's reduced tables."""
+    return project(tmp_path_factory.mktemp("trimmed_project")), built
+
+
+@pytest.fixture(scope="module")
+def sized(reduced, tmp_path_factory):
+    spec, tables = reduced
     folder = tmp_path_factory.mktemp("trimmed") / "trimmed_comparator"
-    trimmed_comparator.size(SPEC, ROOT / "build", folder)
+    trimmed_comparator.size(spec, tables, folder)
     return folder
 
 
-def test_every_unit_has_its_own_long_switch_and_no_instance_takes_m(built):
-    netlist = (built / "trimmed_comparator.spice").read_text()
+def test_every_unit_has_its_own_long_switch_and_no_instance_takes_m(sized):
+    netlist = (sized / "trimmed_comparator.spice").read_text()
     assert not re.search(r"\sm\s*=", netlist)
-    record = json.loads((built / "sizing.json").read_text())
+    record = json.loads((sized / "sizing.json").read_text())
     switches = re.findall(r"^xmsw(\d)_\d+ u\d_\d+_0 t(\d)_b vdd vdd \S+ w=0.42 l=1$", netlist, re.M)
     assert len(switches) == 31 and all(bit == gate for bit, gate in switches)
     units = re.findall(r"^xmu\d_\d+_\d+ \S+ ibias ", netlist, re.M)
@@ -184,10 +206,10 @@ def test_every_unit_has_its_own_long_switch_and_no_instance_takes_m(built):
     assert re.search(r"^xmtp trip out vdd vdd \S+ w=0.42 l=1$", netlist, re.M)
 
 
-def test_the_stage_is_written_unchanged_with_mir_brought_out(built):
-    netlist = (built / "trimmed_comparator.spice").read_text()
+def test_the_stage_is_written_unchanged_with_mir_brought_out(sized):
+    netlist = (sized / "trimmed_comparator.spice").read_text()
     stage = netlist[netlist.index(".subckt ota5tm"):netlist.index(".ends ota5tm")]
-    record = json.loads((built / "sizing.json").read_text())
+    record = json.loads((sized / "sizing.json").read_text())
     assert stage.splitlines()[0] == ".subckt ota5tm vdd vss inp inn out ibias en mir"
     for name, device in record["stage"]["devices"].items():
         found = re.findall(rf"^x{name}(?:_\d+)? (\S+) (\S+) (\S+) (\S+) \S+ w=(\S+) l=(\S+)", stage, re.M)
@@ -195,8 +217,8 @@ def test_the_stage_is_written_unchanged_with_mir_brought_out(built):
         assert {(float(w), float(l)) for *_, w, l in found} == {(device["w"], device["l"])}
 
 
-def test_the_search_reads_only_the_comparators_output(built):
-    deck = (built / "benches" / "calibration.sp").read_text()
+def test_the_search_reads_only_the_comparators_output(sized):
+    deck = (sized / "benches" / "calibration.sp").read_text()
     search = deck[deck.index("* search on the comparator's output"):deck.index("* end of search")]
     assert set(re.findall(r"\b[vi]\([^)]*\)", search)) == {"v(trip)", "v(vdd)"}
     assert search.index("alter vgain dc=0") < search.index("\nop\n")
@@ -205,24 +227,24 @@ def test_the_search_reads_only_the_comparators_output(built):
     assert commands.count("reset") == 5 and sum(line.startswith("alterparam b") for line in commands) == 10
 
 
-def test_the_benches_have_title_lines_and_cover_the_rows(built):
+def test_the_benches_have_title_lines_and_cover_the_rows(sized):
     for name in trimmed_comparator.BENCHES:
-        deck = (built / "benches" / f"{name}.sp").read_text()
+        deck = (sized / "benches" / f"{name}.sp").read_text()
         assert deck.startswith(f"* trimmed_comparator ")
         assert deck.rstrip().endswith(".end")
-    assert (built / "trimmed_comparator.pins").read_text().split()[4:6] == ["vdd", "inout"]
+    assert (sized / "trimmed_comparator.pins").read_text().split()[4:6] == ["vdd", "inout"]
 
 
 # ngspice on the nominal netlist and one mismatch draw
 
-def deck_with(built, bench, section, control, seed=None):
-    body = (built / "benches" / f"{bench}.sp").read_text()
+def deck_with(sized, bench, section, control, seed=None):
+    body = (sized / "benches" / f"{bench}.sp").read_text()
     body = body[body.index(".param servo"):body.index(".control")]
     header = [f"* trimmed_comparator test at {section}"]
     if seed is not None:
         header.append(f".option seed={seed}")
     header += [f".lib {ngspice.kit_library()} {section}", ".temp 27", ".param vdd=1.8",
-               f".include {built / 'trimmed_comparator.spice'}"]
+               f".include {sized / 'trimmed_comparator.spice'}"]
     return "\n".join(header) + "\n" + body + ".control\n" + control + "\n.endc\n.end\n"
 
 
@@ -233,20 +255,20 @@ def value(output, name):
 
 
 @pytest.mark.parametrize("code", [0, 31])
-def test_the_servo_agrees_with_a_dc_sweep(built, tmp_path, code):
+def test_the_servo_agrees_with_a_dc_sweep(sized, tmp_path, code):
     alters = "".join(f"alter vt{bit} dc={1.8 if code >> bit & 1 else 0}\n" for bit in range(5))
     control = (alters + "op\nlet servo_v = v(inp)\nprint servo_v\nlet low = servo_v - 3e-4\nlet high = servo_v + 3e-4\n"
                "set low = \"$&low\"\nset high = \"$&high\"\nalter vgain dc=0\ndc vlevel $low $high 2e-6\n"
                "meas dc swept_v find v(level) when v(trip)=0.9\n")
-    output = ngspice.run(deck_with(built, "codes", "tt", control), tmp_path / "sweep")
+    output = ngspice.run(deck_with(sized, "codes", "tt", control), tmp_path / "sweep")
     assert abs(value(output, "servo_v") - value(output, "swept_v")) < 5e-6
 
 
-def test_the_mismatch_draw_survives_reset(built, tmp_path):
+def test_the_mismatch_draw_survives_reset(sized, tmp_path):
     control = ("op\nlet before_v = v(inp)\nprint before_v\nalterparam b4=1\nreset\nalterparam b4=0\nreset\nop\n"
                "let after_v = v(inp)\nprint after_v\n")
-    drawn = ngspice.run(deck_with(built, "calibration", "tt_mm", control, seed=3), tmp_path / "draw")
-    nominal = ngspice.run(deck_with(built, "calibration", "tt", control), tmp_path / "nominal")
+    drawn = ngspice.run(deck_with(sized, "calibration", "tt_mm", control, seed=3), tmp_path / "draw")
+    nominal = ngspice.run(deck_with(sized, "calibration", "tt", control), tmp_path / "nominal")
     assert value(drawn, "before_v") == value(drawn, "after_v")
     assert abs(value(drawn, "before_v") - value(nominal, "before_v")) > 1e-6
 
@@ -258,19 +280,20 @@ def simulated_mean_step(folder, tmp_path):
     return trim_figures.codes(output)["step_mean_mv"]
 
 
-def test_the_predicted_step_agrees_with_the_simulated_mean_at_tt(built, tmp_path):
-    predicted = json.loads((built / "sizing.json").read_text())["corners"]["tt"]["step_mv"]
-    trimmed_comparator.check_step(predicted, simulated_mean_step(built, tmp_path))
+def test_the_predicted_step_agrees_with_the_simulated_mean_at_tt(sized, tmp_path):
+    predicted = json.loads((sized / "sizing.json").read_text())["corners"]["tt"]["step_mv"]
+    trimmed_comparator.check_step(predicted, simulated_mean_step(sized, tmp_path))
 
 
-def test_a_trim_steered_the_wrong_way_is_caught(tmp_path):
+def test_a_trim_steered_the_wrong_way_is_caught(reduced, tmp_path):
+    spec, tables = reduced
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "src", copy / "src")
     patch = ROOT / "tests" / "faults" / "trim_steered_wrong_way.patch"
     subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(patch)], check=True)
     out = tmp_path / "trimmed_comparator"
     subprocess.run([sys.executable, "-c", "import sys; from aal import trimmed_comparator as t; "
-                    "t.size(sys.argv[1], sys.argv[2], sys.argv[3])", str(SPEC), str(ROOT / "build"), str(out)],
+                    "t.size(sys.argv[1], sys.argv[2], sys.argv[3])", str(spec), str(tables), str(out)],
                    check=True, cwd=ROOT, env=os.environ | {"PYTHONPATH": str(copy / "src")},
                    stdout=subprocess.DEVNULL)
     assert "xmstm out ts tsum" in (out / "trimmed_comparator.spice").read_text()
