@@ -236,7 +236,7 @@ A clean-clone CI run of commit 7e5513b, the first with the block signed on its e
 | ota5t sign-off: spec 64 s, faults 154 s, the other checks 6 s | about 3 min 45 s | 5 min |
 | slope comparator sign-off on the extracted layout: spec 170 s, fault 31 s, the other checks 8 s | about 3 min 30 s | 12 min |
 
-The sign-off of commit fc9bca7 took 3 min 37 s on two cores in the run of the section above, and that of the re-centred views of commit a232f50 3 min 40 s. The same clean-clone CI on commit a0eb078, with the regulator's compensation, the tile's benches and the Ctrl-C tests, took 17 min 41 s and exited 0: pytest (748 tests and one strict xfail) 7 min 41 s, the stage's sign-off spec 63 s and faults 144 s, and this block's sign-off spec 162 s and fault 56 s. Other runs shared the machine's other cores during it.
+The sign-off of commit fc9bca7 took 3 min 37 s on two cores in the run of the section above, and that of the re-centred views of commit a232f50 3 min 40 s. The same clean-clone CI on commit a0eb078, with the regulator's compensation, the tile's benches and the Ctrl-C tests, took 17 min 41 s and exited 0: pytest (748 tests and one strict xfail) 7 min 41 s, the stage's sign-off spec 63 s and faults 144 s, and this block's sign-off spec 162 s and fault 56 s. Other runs shared the machine's other cores during it. The clean-clone CI of commit bfbb795, which also runs the trimmed comparator's sign-off, took 28 min 18 s on two cores and exited 0, with pytest at 9 min 57 s (over the plan's 8 minutes) and this block's sign-off spec at 182 s and fault at 57 s.
 
 ## Designs tried
 

@@ -57,7 +57,7 @@ The benches are written with the netlist into `build/trimmed_comparator/benches/
 
 `signoff/trimmed_comparator.toml` has no layout yet, so every row runs on the schematic and stands in `signoff/pending`. The run was `taskset -c 0,1 signoff run signoff/trimmed_comparator.toml -v -j 2 --out build/trimmed_signoff` on the views that commit fb07ea2 builds, before they were committed, and `signoff run signoff/trimmed_comparator.toml -v -j 4 --out build/lead_trimmed` on the same views gave the same figures.
 
-The first run took 360 s of wall time (687 CPU s) on two cores, inside the plan's 10 minutes for this block. Every binding row except `monotonic` is met on the schematic.
+The first run took 360 s of wall time (687 CPU s) on two cores, inside the plan's 10 minutes for this block. In the clean-clone CI run of commit bfbb795 pinned to two cores, its spec check took 379 s. Every binding row except `monotonic` is met on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
