@@ -19,12 +19,10 @@ class UsageError(Exception):
 
 
 def size(arguments):
-    if arguments.block == "slope-comparator":
-        return size_slope(arguments)
-    if arguments.block == "trimmed-comparator":
-        return size_trimmed(arguments)
+    if arguments.block in ("slope-comparator", "trimmed-comparator"):
+        return size_block(arguments)
     if arguments.block != "ota5t":
-        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t, slope-comparator)")
+        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t, slope-comparator, trimmed-comparator)")
     chosen = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--spec", arguments.spec)) if value]
     if len(chosen) != 1:
         raise UsageError("give exactly one of --sizes FILE, --model NAME or --spec FILE")
@@ -57,35 +55,23 @@ def size_tables(arguments):
     return 0
 
 
-def size_slope(arguments):
-    from . import sizing, slope_comparator
+def size_block(arguments):
+    """aal size for a block that is sized from its own specification file beside the stage's."""
+    import importlib
 
+    from . import sizing
+
+    cell = arguments.block.replace("-", "_")
+    module = importlib.import_module(f".{cell}", __package__)
     stray = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--json", arguments.json),
                                       ("--pair-scale", arguments.pair_scale != 1.0)) if value]
     if stray:
-        raise UsageError(f"{stray[0]} does not go with slope-comparator")
+        raise UsageError(f"{stray[0]} does not go with {arguments.block}")
     try:
-        folder = slope_comparator.size(arguments.spec or "specs/slope_comparator.toml", arguments.tables or BUILD,
-                                       arguments.out or BUILD / "slope_comparator")
+        folder = module.size(arguments.spec or f"specs/{cell}.toml", arguments.tables or BUILD, arguments.out or BUILD / cell)
     except sizing.SizingError as error:
         raise UsageError(str(error)) from None
-    print(f"slope_comparator: netlist, benches, pin list and sizing written to {folder}/")
-    return 0
-
-
-def size_trimmed(arguments):
-    from . import sizing, trimmed_comparator
-
-    stray = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--json", arguments.json),
-                                      ("--pair-scale", arguments.pair_scale != 1.0)) if value]
-    if stray:
-        raise UsageError(f"{stray[0]} does not go with trimmed-comparator")
-    try:
-        folder = trimmed_comparator.size(arguments.spec or "specs/trimmed_comparator.toml", arguments.tables or BUILD,
-                                         arguments.out or BUILD / "trimmed_comparator")
-    except (sizing.SizingError, trimmed_comparator.TrimError) as error:
-        raise UsageError(str(error)) from None
-    print(f"trimmed_comparator: netlist, benches, pin list and sizing written to {folder}/")
+    print(f"{cell}: netlist, benches, pin list and sizing written to {folder}/")
     return 0
 
 
