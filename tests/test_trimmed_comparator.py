@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -123,6 +124,44 @@ def test_the_post_script_prints_the_figures(tmp_path, capsys):
     assert "residual_mv = 0.3001" in printed and "code = -7" in printed
 
 
+def cost_log(**changed):
+    lines = []
+    for code in trim_figures.COST_CODES:
+        name = trim_figures.code_name(code)
+        values = {"idd": 21.5 + 0.04 * abs(code), "gain": 47.0, "ugf": 1.15e7, "loop": 1.2e7, "phase": -122.0}
+        for kind, unit in (("idd", "ua"), ("gain", "db"), ("ugf", "hz"), ("loop", "hz"), ("phase", "deg")):
+            lines.append(f"{kind}_{name}_{unit} = {changed.get(f'{kind}_{name}', values[kind]):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_the_cost_keeps_the_worse_sign_of_full_code_in_both_orders():
+    for plus, minus in ((46.0, 46.5), (46.5, 46.0)):
+        figures = trim_figures.cost(cost_log(gain_p31=plus, gain_m31=minus, ugf_p31=plus * 1e5, ugf_m31=minus * 1e5,
+                                             phase_p31=plus - 180, phase_m31=minus - 180, idd_p31=plus, idd_m31=minus))
+        assert figures["gain_full_db"] == pytest.approx(46.0)
+        assert figures["ugf_full_mhz"] == pytest.approx(4.6)
+        assert figures["pm_full_deg"] == pytest.approx(46.0)
+        assert figures["idd_full_ua"] == pytest.approx(46.5)
+
+
+@pytest.mark.parametrize("phase, margin", [(-122.0, 58.0), (-181.0, -1.0), (179.0, -1.0), (-59.0, 121.0)])
+def test_the_phase_margin_unwraps_the_phase(phase, margin):
+    assert trim_figures.phase_margin(phase) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("loop_m16_hz", "loop_m61_hz"), "no loop_m16_hz"),
+    (lambda text: text.replace("gain_0_db = ", "gain_0_db = x"), "is not a number"),
+    (lambda text: text.replace("ugf_p16_hz = 1.150000e+07", "ugf_p16_hz = -1.0"), "no unity-gain frequency"),
+    (lambda text: "", "no idd_0_ua"),
+])
+def test_a_missing_or_garbled_cost_line_fails(tmp_path, capsys, change, words):
+    log = tmp_path / "run.log"
+    log.write_text(change(cost_log()))
+    assert trim_figures.main(["cost", str(log)]) == 1
+    assert words in capsys.readouterr().err
+
+
 # the step check
 
 @pytest.mark.parametrize("simulated, passes", [(0.2, True), (0.2199, True), (0.2201, False), (0.1801, True),
@@ -237,13 +276,13 @@ def test_the_benches_have_title_lines_and_cover_the_rows(sized):
 
 # ngspice on the nominal netlist and one mismatch draw
 
-def deck_with(sized, bench, section, control, seed=None):
+def deck_with(sized, bench, section, control, seed=None, temp=27):
     body = (sized / "benches" / f"{bench}.sp").read_text()
     body = body[body.index(".param servo"):body.index(".control")]
     header = [f"* trimmed_comparator test at {section}"]
     if seed is not None:
         header.append(f".option seed={seed}")
-    header += [f".lib {ngspice.kit_library()} {section}", ".temp 27", ".param vdd=1.8",
+    header += [f".lib {ngspice.kit_library()} {section}", f".temp {temp}", ".param vdd=1.8",
                f".include {sized / 'trimmed_comparator.spice'}"]
     return "\n".join(header) + "\n" + body + ".control\n" + control + "\n.endc\n.end\n"
 
@@ -254,13 +293,15 @@ def value(output, name):
     return float(found.group(1))
 
 
-@pytest.mark.parametrize("code", [0, 31])
-def test_the_servo_agrees_with_a_dc_sweep(sized, tmp_path, code):
-    alters = "".join(f"alter vt{bit} dc={1.8 if code >> bit & 1 else 0}\n" for bit in range(5))
-    control = (alters + "op\nlet servo_v = v(inp)\nprint servo_v\nlet low = servo_v - 3e-4\nlet high = servo_v + 3e-4\n"
-               "set low = \"$&low\"\nset high = \"$&high\"\nalter vgain dc=0\ndc vlevel $low $high 2e-6\n"
+# code -31 at ff -40 C is where the servo once stopped 0.18 mV short of the swept threshold
+@pytest.mark.parametrize("section, temp, code", [("tt", 27, 0), ("tt", 27, 31), ("ff", -40, -31)])
+def test_the_servo_agrees_with_a_dc_sweep(sized, tmp_path, section, temp, code):
+    alters = "".join(f"alter vt{bit} dc={1.8 if abs(code) >> bit & 1 else 0}\n" for bit in range(5))
+    alters += f"alter vts dc={1.8 if code < 0 else 0}\n"
+    control = (alters + "op\nlet servo_v = v(inp)\nprint servo_v\nlet low = servo_v - 3e-5\nlet high = servo_v + 3e-5\n"
+               "set low = \"$&low\"\nset high = \"$&high\"\nalter vgain dc=0\ndc vlevel $low $high 1e-6\n"
                "meas dc swept_v find v(level) when v(trip)=0.9\n")
-    output = ngspice.run(deck_with(sized, "codes", "tt", control), tmp_path / "sweep")
+    output = ngspice.run(deck_with(sized, "codes", section, control, temp=temp), tmp_path / "sweep")
     assert abs(value(output, "servo_v") - value(output, "swept_v")) < 5e-6
 
 
@@ -274,10 +315,14 @@ def test_the_mismatch_draw_survives_reset(sized, tmp_path):
 
 
 def simulated_mean_step(folder, tmp_path):
-    control = (folder / "benches" / "codes.sp").read_text()
-    control = control[control.index(".control") + len(".control\n"):control.index(".endc")]
+    """The mean step of the codes bench, (threshold at +31 - threshold at -31) / 62, from those two codes alone."""
+    control = ""
+    for code in (-31, 31):
+        control += "".join(f"alter vt{bit} dc={1.8 if abs(code) >> bit & 1 else 0}\n" for bit in range(5))
+        control += f"alter vts dc={1.8 if code < 0 else 0}\nop\nlet th_{trim_figures.code_name(code)}_mv = (v(inp) - 0.55)*1e3\n"
+        control += f"print th_{trim_figures.code_name(code)}_mv\n"
     output = ngspice.run(deck_with(folder, "codes", "tt", control), tmp_path / "codes")
-    return trim_figures.codes(output)["step_mean_mv"]
+    return (value(output, "th_p31_mv") - value(output, "th_m31_mv")) / 62
 
 
 def test_the_predicted_step_agrees_with_the_simulated_mean_at_tt(sized, tmp_path):
@@ -300,3 +345,41 @@ def test_a_trim_steered_the_wrong_way_is_caught(reduced, tmp_path):
     predicted = json.loads((out / "sizing.json").read_text())["corners"]["tt"]["step_mv"]
     with pytest.raises(trimmed_comparator.TrimError, match="simulated mean step"):
         trimmed_comparator.check_step(predicted, simulated_mean_step(out, tmp_path))
+
+
+def control_of(folder, bench):
+    text = (folder / "benches" / f"{bench}.sp").read_text()
+    return text[text.index(".control") + len(".control\n"):text.index(".endc")]
+
+
+def test_the_cost_agrees_with_operating_points_a_stage_alone_and_the_hand_calculation(sized, tmp_path):
+    record = json.loads((sized / "sizing.json").read_text())
+    figures = trim_figures.cost(ngspice.run(deck_with(sized, "cost", "tt", control_of(sized, "cost")), tmp_path / "cost"))
+
+    # gain at code 0: two operating points 10 uV either side of the threshold
+    control = ("op\nlet held = v(inp)\nlet low = held - 1e-5\nlet high = held + 1e-5\nset low = \"$&low\"\n"
+               "set high = \"$&high\"\nalter vgain dc=0\nalter vlevel dc=$low\nop\nlet out_low = v(xdut.out)\n"
+               "print out_low\nalter vlevel dc=$high\nop\nlet out_high = v(xdut.out)\nprint out_high\n")
+    output = ngspice.run(deck_with(sized, "cost", "tt", control), tmp_path / "points")
+    gain = 20 * math.log10((value(output, "out_high") - value(output, "out_low")) / 2e-5)
+    assert figures["gain_0_db"] == pytest.approx(gain, abs=0.3)
+
+    # ugf at code 0: gm1 over 2 pi times the load, an upper bound that leaves out the parasitics and the mirror
+    hand = record["corners"]["tt"]["gm1_us"] * 1e-6 / (2 * math.pi * 2e-12) * 1e-6
+    assert 0.7 < figures["ugf_0_mhz"] / hand < 1.02
+
+    # supply: full code adds 31 units
+    added = 31 * record["corners"]["tt"]["unit_na"] * 1e-3
+    assert figures["idd_full_ua"] - figures["idd_0_ua"] == pytest.approx(added, rel=0.1)
+
+    # phase margin at code 0: the stage alone in its own loop bench, the loop broken at inn through a choke
+    netlist = (sized / "trimmed_comparator.spice").read_text()
+    stage = netlist[netlist.index(".subckt ota5tm"):netlist.index(".ends ota5tm") + len(".ends ota5tm")]
+    deck = "\n".join([
+        "* the stage alone in unity feedback, loop broken at the inverting gate", f".lib {ngspice.kit_library()} tt",
+        ".temp 27", ".param vdd=1.8", stage, "xdut vdd 0 inp gate out ibias vdd mir ota5tm", "vdd vdd 0 {vdd}",
+        "iref ibias 0 1u", "cload out 0 2p", "vinp inp 0 0.55", "lfb out fb 1e9", "cfb fb 0 1", "vtest gate fb dc 0 ac 1",
+        ".control", "ac dec 40 10 1g", "let loop = -v(out)/v(gate)", "let phase = 180/pi*cph(loop)",
+        "meas ac loop_phase find phase when vdb(loop)=0", "let pm_deg = 180 + loop_phase", "print pm_deg", ".endc", ".end", ""])
+    alone = value(ngspice.run(deck, tmp_path / "alone"), "pm_deg")
+    assert figures["pm_0_deg"] == pytest.approx(alone, abs=1.5)

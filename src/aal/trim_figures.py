@@ -10,6 +10,8 @@ BITS = (4, 3, 2, 1, 0)
 CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (-1, 0), (-2, -1), (-4, -3), (-8, -7), (-16, -15))
 FULL = 31
 DRIFT_TEMPS = (-40, 125)
+# the codes at which the cost bench measures the stage: none, mid code and full code of both signs
+COST_CODES = (0, 16, -16, 31, -31)
 # the untrimmed threshold and the one at code 0 after every reset come from the same draw and the same point
 SAME_DRAW_MV = 0.001
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
@@ -96,7 +98,36 @@ def drift(text, where="run.log"):
     return {"drift_mv": max(held, key=abs), "code": searched_code(values), "residual_mv": values["final_mv"]}
 
 
-BENCHES = {"calibration": calibration, "codes": codes, "drift": drift}
+def phase_margin(phase_deg):
+    """180 degrees plus the phase of out over inp at the unity-gain frequency, with a wrapped phase unwrapped."""
+    margin = (phase_deg + 180.0) % 360.0
+    return margin - 360.0 if margin > 180.0 else margin
+
+
+def cost(text, where="run.log"):
+    """The stage's gain and unity-gain frequency from inp, the phase margin of the loop through inn and the supply at
+    each code of COST_CODES, and at full code the least gain, ugf and phase margin of the two signs and the larger
+    supply."""
+    names = [f"{kind}_{code_name(code)}_{unit}" for code in COST_CODES
+             for kind, unit in (("idd", "ua"), ("gain", "db"), ("ugf", "hz"), ("loop", "hz"), ("phase", "deg"))]
+    values = read_values(text, names, where)
+    figures = {}
+    for code in COST_CODES:
+        name = code_name(code)
+        for kind in ("ugf", "loop"):
+            if values[f"{kind}_{name}_hz"] <= 0:
+                raise FigureError(f"{where}: {kind}_{name}_hz is {values[f'{kind}_{name}_hz']:g}, no unity-gain frequency")
+        figures |= {f"gain_{name}_db": values[f"gain_{name}_db"], f"ugf_{name}_mhz": values[f"ugf_{name}_hz"] * 1e-6,
+                    f"pm_{name}_deg": phase_margin(values[f"phase_{name}_deg"]), f"idd_{name}_ua": values[f"idd_{name}_ua"]}
+    full = [code_name(FULL), code_name(-FULL)]
+    figures |= {"gain_full_db": min(figures[f"gain_{name}_db"] for name in full),
+                "ugf_full_mhz": min(figures[f"ugf_{name}_mhz"] for name in full),
+                "pm_full_deg": min(figures[f"pm_{name}_deg"] for name in full),
+                "idd_full_ua": max(figures[f"idd_{name}_ua"] for name in full)}
+    return figures
+
+
+BENCHES = {"calibration": calibration, "codes": codes, "drift": drift, "cost": cost}
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ngspice, ota5t, sizing, tables
+from . import ngspice, ota5t, sizing, tables, trim_figures
 
 CELL = "trimmed_comparator"
 STAGE_CELL = "ota5tm"
@@ -22,10 +22,12 @@ PINS = (
     ("trip", "output", "right"),
 )
 BENCHES = ("calibration", "codes", "drift", "supply", "powerdown")
+# benches that no row judges, run by tools/trimmed_study.py and not by the sign-off
+STUDIES = ("cost",)
 # codes on both sides of each carry that the step rows judge
-CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (-1, 0), (-2, -1), (-4, -3), (-8, -7), (-16, -15))
+CARRIES = trim_figures.CARRIES
 SUPPLY_OFFSET_MV = 10.0
-DRIFT_TEMPS = (-40, 125)
+DRIFT_TEMPS = trim_figures.DRIFT_TEMPS
 BIT_INVERTER = {"p": (0.84, 0.15), "n": (0.42, 0.15)}
 FET = {"p": "sky130_fd_pr__pfet_01v8", "n": "sky130_fd_pr__nfet_01v8"}
 UNIT_KIND = "pfet_01v8"
@@ -245,8 +247,7 @@ def code_params(code):
     return {"ts": int(code < 0)} | {f"b{bit}": (magnitude >> bit) & 1 for bit in range(5)}
 
 
-def code_name(code):
-    return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
+code_name = trim_figures.code_name
 
 
 def write_views(spec, stage_sizes, design, record, folder):
@@ -260,8 +261,10 @@ def write_views(spec, stage_sizes, design, record, folder):
                 "carries": [{"name": code_name(code), "params": code_params(code)} for code in carried],
                 "codes": [{"name": code_name(code), "params": code_params(code)} for code in range(-31, 32)],
                 "full": [{"name": code_name(code), "params": code_params(code)} for code in (-31, 31)],
+                "cost": [{"name": code_name(code), "params": code_params(code)} for code in trim_figures.COST_CODES],
+                "cload": f"{stage_sizes['stage']['cload_pf']:g}",
                 "offset": f"{SUPPLY_OFFSET_MV * 1e-3:g}", "temps": DRIFT_TEMPS, "bits": list(range(4, -1, -1))}
-    benches = {name: environment.get_template(f"trimmed_{name}.sp.j2").render(**settings) for name in BENCHES}
+    benches = {name: environment.get_template(f"trimmed_{name}.sp.j2").render(**settings) for name in BENCHES + STUDIES}
     pins = "# name direction side\n" + "".join(f"{name} {direction} {side}\n" for name, direction, side in PINS)
     files = {f"{CELL}.spice": netlist, f"{CELL}.pins": pins, "sizing.json": json.dumps(record, indent=1) + "\n"}
     files |= {f"benches/{name}.sp": text for name, text in benches.items()}

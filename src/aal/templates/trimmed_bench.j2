@@ -18,6 +18,9 @@ vlevel level 0 {level}
 binp inp 0 v=v(level) + v(gain)*(v(trip) - {vdd/2})
 .nodeset v(inp)={{ vinn }} v(trip)={vdd/2}
 .option klu
+* an operating point stops once each node moves less than reltol of its value between iterations; the default
+* 1e-3 is 0.55 mV on inp, and at ff -40 C the servo stopped 0.18 mV short at code -31, so it is 1e-5 here
+.option reltol=1e-5
 {%- endmacro %}
 {% macro high() -%}
 * the supply's value, kept in a variable because vectors end with their plot
