@@ -7,6 +7,12 @@ inn and the supply at codes 0, +-16 and +-31:
 
     .venv/bin/python tools/trimmed_study.py cost [--extracted] [--corners tt,ss_hot,ff_cold] [--out build/trim_cost]
 
+crossings: runs the calibration bench with 5 mismatch samples at each crossing of CROSSINGS (ss -40 C and ff
+125 C at 1.71 V, sf and fs at -40 and 125 C) on the extracted layout, in one 'signoff sim' call, and prints a
+markdown table of the residual, the carry steps and the codes found at each:
+
+    .venv/bin/python tools/trimmed_study.py crossings [--out build/trim_crossings]
+
 histogram: reads the untrimmed threshold and the residual of every calibration sample of a sign-off run and draws
 them as two histograms:
 
@@ -28,6 +34,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/trimmed_comparator.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CORES = 2
+CROSSING_SAMPLES = 5
+# name: process, temperature, supply
+CROSSINGS = {"ss_cold": ("ss", -40, 1.8), "ff_hot_1v71": ("ff", 125, 1.71), "sf_cold": ("sf", -40, 1.8),
+             "sf_hot": ("sf", 125, 1.8), "fs_cold": ("fs", -40, 1.8), "fs_hot": ("fs", 125, 1.8)}
+SAMPLE_FIGURES = ("untrimmed_mv", "residual_mv", "code", "step_max_mv", "step_min_mv")
 SAMPLE = re.compile(r"^(?P<corner>[a-z0-9_]+)_sample_(?P<sample>\d+)$")
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -93,9 +104,9 @@ def cost_table(figures):
     return "\n".join(lines)
 
 
-def calibration_samples(run):
-    """{corner: [(untrimmed_mv, residual_mv), ...]} of every calibration sample of a sign-off run."""
-    folder = Path(run) / "spec" / "calibration"
+def calibration_samples(run, bench="calibration"):
+    """{corner: [{figure: value}, ...]} of every calibration sample of a sign-off or signoff sim run."""
+    folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise StudyError(f"{folder}: no calibration runs here")
     found = {}
@@ -104,13 +115,52 @@ def calibration_samples(run):
         if not match:
             continue
         values = read_figures(sample / "post.log")
-        for key in ("untrimmed_mv", "residual_mv"):
+        for key in SAMPLE_FIGURES:
             if key not in values:
                 raise StudyError(f"{sample / 'post.log'}: no {key}")
-        found.setdefault(match.group("corner"), []).append((values["untrimmed_mv"], values["residual_mv"]))
+        found.setdefault(match.group("corner"), []).append({key: values[key] for key in SAMPLE_FIGURES})
     if not found:
         raise StudyError(f"{folder}: no sample folders")
     return found
+
+
+def crossing_config(out):
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "crossings.toml"
+    lines = ["# written by tools/trimmed_study.py: the block's configuration with the crossing corners", f'include = "{CONFIG}"']
+    for name, (process, temp, vdd) in CROSSINGS.items():
+        lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd:g}", f"temp = {temp:g}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_crossings(out):
+    config = crossing_config(out)
+    command = ["signoff", "sim", str(config), "calibration", "--corner", ",".join(CROSSINGS), "--samples",
+               str(CROSSING_SAMPLES), "-j", str(CORES), "--out", str(out / "run")]
+    print(f"$ {shlex.join(command)}", flush=True)
+    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=ROOT)
+    if done.returncode != 0:
+        raise StudyError(f"{shlex.join(command)} exited {done.returncode}: {(done.stderr or done.stdout).strip()[-2000:]}")
+    samples = calibration_samples(out / "run")
+    missing = [name for name in CROSSINGS if len(samples.get(name, [])) != CROSSING_SAMPLES]
+    if missing:
+        raise StudyError(f"{out / 'run'}: {missing[0]} has {len(samples.get(missing[0], []))} samples, not {CROSSING_SAMPLES}")
+    return samples
+
+
+def crossing_table(samples):
+    """Markdown rows: the residual's extremes, the largest and least carry step and the codes of each crossing."""
+    lines = ["| Crossing | Process, temperature, supply | Residual (mV) | Largest step (mV) | Least step (mV) | Codes |",
+             "|---|---|---|---|---|---|"]
+    for name, (process, temp, vdd) in CROSSINGS.items():
+        rows = samples[name]
+        residuals = [row["residual_mv"] for row in rows]
+        codes = [int(row["code"]) for row in rows]
+        lines.append(f"| {name} | {process}, {temp:g} C, {vdd:g} V | {min(residuals):+.3f} to {max(residuals):+.3f} | "
+                     f"{max(row['step_max_mv'] for row in rows):.3f} | {min(row['step_min_mv'] for row in rows):.3f} | "
+                     f"{min(codes):+d} to {max(codes):+d} |")
+    return "\n".join(lines)
 
 
 def draw_histogram(samples, png):
@@ -119,8 +169,8 @@ def draw_histogram(samples, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    untrimmed = [value for pairs in samples.values() for value, _ in pairs]
-    trimmed = [value for pairs in samples.values() for _, value in pairs]
+    untrimmed = [row["untrimmed_mv"] for rows in samples.values() for row in rows]
+    trimmed = [row["residual_mv"] for rows in samples.values() for row in rows]
     reach = max(abs(value) for value in untrimmed + trimmed)
     bins = [index * 0.1 - round(reach + 0.1, 1) for index in range(int(round(2 * (reach + 0.1) / 0.1)) + 1)]
     figure, axes = plt.subplots(figsize=(7, 3.6))
@@ -143,6 +193,8 @@ def main(argv=None):
     cost.add_argument("--extracted", action="store_true")
     cost.add_argument("--corners", default=",".join(CORNERS))
     cost.add_argument("--out", type=Path, default=Path("build/trim_cost"))
+    crossings = commands.add_parser("crossings")
+    crossings.add_argument("--out", type=Path, default=Path("build/trim_crossings"))
     histogram = commands.add_parser("histogram")
     histogram.add_argument("--run", type=Path, required=True)
     histogram.add_argument("--png", type=Path, default=Path("doc/figures/trimmed_offsets.png"))
@@ -150,13 +202,15 @@ def main(argv=None):
     try:
         if arguments.study == "cost":
             print(cost_table(run_cost(arguments.corners.split(","), arguments.extracted, arguments.out)))
+        elif arguments.study == "crossings":
+            print(crossing_table(run_crossings(arguments.out)))
         else:
             samples = calibration_samples(arguments.run)
             draw_histogram(samples, arguments.png)
-            for corner, pairs in samples.items():
-                print(f"{corner}: {len(pairs)} samples, untrimmed {min(p[0] for p in pairs):+.3f} to "
-                      f"{max(p[0] for p in pairs):+.3f} mV, residual {min(p[1] for p in pairs):+.3f} to "
-                      f"{max(p[1] for p in pairs):+.3f} mV")
+            for corner, rows in samples.items():
+                untrimmed, residual = [row["untrimmed_mv"] for row in rows], [row["residual_mv"] for row in rows]
+                print(f"{corner}: {len(rows)} samples, untrimmed {min(untrimmed):+.3f} to {max(untrimmed):+.3f} mV, "
+                      f"residual {min(residual):+.3f} to {max(residual):+.3f} mV")
             print(f"histogram written to {arguments.png}")
     except StudyError as error:
         print(f"trimmed_study: {error}", file=sys.stderr)

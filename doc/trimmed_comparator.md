@@ -56,7 +56,7 @@ The benches are written with the netlist into `build/trimmed_comparator/benches/
 
 ## Schematic sign-off
 
-`signoff/trimmed_comparator.toml` has no layout yet, so every row runs on the schematic and stands in `signoff/pending`. The run was `signoff run signoff/trimmed_comparator.toml -v -j 4 --out build/lead_trimmed3` on the views that commit 0701213 builds with the bench tolerance of the next section, the commit that brings that tolerance. It took 240 s for the spec check on four cores; the first run of the block on two cores (commit fb07ea2) took 360 s of wall time, inside the plan's 10 minutes, and in the clean-clone CI run of commit bfbb795 pinned to two cores its spec check took 379 s. Every binding row is met on the schematic.
+`signoff/trimmed_comparator.toml` has no layout yet, so every row runs on the schematic and stands in `signoff/pending`. The run was `signoff run signoff/trimmed_comparator.toml -v -j 4 --out build/lead_trimmed3` on the views of commit 4304131, which brings the bench tolerance of the next section. It took 240 s for the spec check on four cores; the first run of the block on two cores (commit fb07ea2) took 360 s of wall time, inside the plan's 10 minutes, and in the clean-clone CI run of commit bfbb795 pinned to two cores its spec check took 379 s. Every binding row is met on the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
