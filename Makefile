@@ -30,17 +30,19 @@ stage: install $(TABLES)
 	$(AAL) size ota5t --spec specs/slope_preamp.toml --tables build/
 	$(AAL) layout ota5t
 
-# the block places the stage's cell as drawn by 'aal layout ota5t', so the stage comes first
+# the blocks place the stage's cell as drawn by 'aal layout ota5t', so the stage comes first
 slope: install $(TABLES)
 	$(AAL) size slope-comparator --spec specs/slope_comparator.toml --tables build/
 	$(AAL) layout slope-comparator
 
 trimmed: install $(TABLES)
 	$(AAL) size trimmed-comparator --spec specs/trimmed_comparator.toml --tables build/
+	$(AAL) layout trimmed-comparator
 
 rules: install
 	$(PYTHON) rules/guard_ring.py build/gds/ota5t.gds --cell ota5t
 	$(PYTHON) rules/guard_ring.py build/gds/slope_comparator.gds --cell slope_comparator
+	$(PYTHON) rules/guard_ring.py build/gds/trimmed_comparator.gds --cell trimmed_comparator
 
 signoff:
 	signoff run $(CONFIG)
@@ -48,7 +50,7 @@ signoff:
 	signoff run signoff/trimmed_comparator.toml
 
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=20
 
 drc: views
 	signoff run $(CONFIG) --only drc

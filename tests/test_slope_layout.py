@@ -153,4 +153,4 @@ def test_cli_refuses_an_unknown_block_and_a_stray_option(tmp_path, capsys):
     assert main(["layout", "nokit-block"]) == 2
     assert "unknown block" in capsys.readouterr().err
     assert main(["layout", "ota5t", "--stage", str(tmp_path / "ota5t.gds")]) == 2
-    assert "--stage goes with slope-comparator only" in capsys.readouterr().err
+    assert "--stage goes with the blocks that place the stage" in capsys.readouterr().err

@@ -238,7 +238,7 @@ def test_every_unit_has_its_own_long_switch_and_no_instance_takes_m(sized):
     netlist = (sized / "trimmed_comparator.spice").read_text()
     assert not re.search(r"\sm\s*=", netlist)
     record = json.loads((sized / "sizing.json").read_text())
-    switches = re.findall(r"^xmsw(\d)_\d+ u\d_\d+_0 t(\d)_b vdd vdd \S+ w=0.42 l=1$", netlist, re.M)
+    switches = re.findall(r"^xmsw(\d)_\d+ tsum t(\d)_b u\d_\d+_5 vdd \S+ w=0.42 l=1$", netlist, re.M)
     assert len(switches) == 31 and all(bit == gate for bit, gate in switches)
     units = re.findall(r"^xmu\d_\d+_\d+ \S+ ibias ", netlist, re.M)
     assert len(units) == 31 * record["trim"]["unit_stack"]

@@ -16,7 +16,7 @@ markdown table of the residual, the carry steps and the codes found at each:
 histogram: reads the untrimmed threshold and the residual of every calibration sample of a sign-off run and draws
 them as two histograms:
 
-    .venv/bin/python tools/trimmed_study.py histogram --run build/signoff/trimmed_comparator [--png FILE]
+    .venv/bin/python tools/trimmed_study.py histogram --run build/signoff/trimmed_comparator [--png FILE] [--label WORDS]
 
 Both fail on a missing run, file or figure; nothing is left out silently.
 """
@@ -163,7 +163,7 @@ def crossing_table(samples):
     return "\n".join(lines)
 
 
-def draw_histogram(samples, png):
+def draw_histogram(samples, png, label=""):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -179,7 +179,7 @@ def draw_histogram(samples, png):
     axes.axvspan(-0.30, 0.30, color="grey", alpha=0.15, label="residual row, within 0.30 mV")
     axes.set_xlabel("threshold minus inn (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"trimmed_comparator offsets at {', '.join(samples)}")
+    axes.set_title(f"trimmed_comparator offsets at {', '.join(samples)}" + (f", {label}" if label else ""))
     axes.legend(fontsize=8)
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
@@ -198,6 +198,7 @@ def main(argv=None):
     histogram = commands.add_parser("histogram")
     histogram.add_argument("--run", type=Path, required=True)
     histogram.add_argument("--png", type=Path, default=Path("doc/figures/trimmed_offsets.png"))
+    histogram.add_argument("--label", default="", help="words after the corners in the title, such as the netlist")
     arguments = parser.parse_args(argv)
     try:
         if arguments.study == "cost":
@@ -206,7 +207,7 @@ def main(argv=None):
             print(crossing_table(run_crossings(arguments.out)))
         else:
             samples = calibration_samples(arguments.run)
-            draw_histogram(samples, arguments.png)
+            draw_histogram(samples, arguments.png, arguments.label)
             for corner, rows in samples.items():
                 untrimmed, residual = [row["untrimmed_mv"] for row in rows], [row["residual_mv"] for row in rows]
                 print(f"{corner}: {len(rows)} samples, untrimmed {min(untrimmed):+.3f} to {max(untrimmed):+.3f} mV, "

@@ -92,12 +92,13 @@ def size_textbook(arguments):
 
 
 def layout(arguments):
-    blocks = {"ota5t": ("ota5t", "aal size ota5t"), "slope-comparator": ("slope_comparator", "aal size slope-comparator")}
+    blocks = {"ota5t": ("ota5t", "aal size ota5t"), "slope-comparator": ("slope_comparator", "aal size slope-comparator"),
+              "trimmed-comparator": ("trimmed_comparator", "aal size trimmed-comparator")}
     if arguments.block not in blocks:
         raise UsageError(f"unknown block {arguments.block!r} (known: {', '.join(blocks)})")
     cell, command = blocks[arguments.block]
-    if arguments.stage and arguments.block != "slope-comparator":
-        raise UsageError("--stage goes with slope-comparator only")
+    if arguments.stage and arguments.block == "ota5t":
+        raise UsageError("--stage goes with the blocks that place the stage, slope-comparator and trimmed-comparator")
     source = Path(arguments.sizing or BUILD / cell / "sizing.json")
     try:
         sizing = json.loads(source.read_text())
@@ -111,7 +112,12 @@ def layout(arguments):
 
         drawing.write(sizing, target)
     else:
-        from .layout import rows, slope_comparator as drawing
+        from .layout import rows
+
+        if arguments.block == "slope-comparator":
+            from .layout import slope_comparator as drawing
+        else:
+            from .layout import trimmed_comparator as drawing
 
         stage = Path(arguments.stage or BUILD / "gds" / "ota5t.gds")
         if not stage.is_file():
@@ -197,7 +203,8 @@ def parser():
     drawing.add_argument("block")
     drawing.add_argument("--sizing", help="sizing record (default build/BLOCK/sizing.json)")
     drawing.add_argument("--out", help="GDS file (default build/gds/BLOCK.gds)")
-    drawing.add_argument("--stage", help="with slope-comparator: the stage's GDS that it places (default build/gds/ota5t.gds)")
+    drawing.add_argument("--stage", help="with slope-comparator or trimmed-comparator: the stage's GDS that the block places "
+                         "(default build/gds/ota5t.gds)")
     drawing.set_defaults(run=layout)
 
     checking = commands.add_parser("verify", help="compare the sizer's prediction with simulation at corners and by Monte Carlo")

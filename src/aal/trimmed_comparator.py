@@ -116,10 +116,10 @@ def unit_deck(stage_spec, trim, corner, widths):
              f"xmenr sr 0 vdd vdd {FET['p']} w={switch['w']:g} l={switch['l']:g}",
              f"xmr ibias ibias sr vdd {FET['p']} w={tail['w']:g} l={tail['l']:g}"]
     for position, width in enumerate(widths):
-        nodes = [f"u{position}_{index}" for index in range(trim["unit_stack"])] + [f"d{position}"]
-        lines.append(f"xmsw{position} {nodes[0]} 0 vdd vdd {FET['p']} w={trim['switch_w']:g} l={trim['switch_l']:g}")
+        nodes = ["vdd"] + [f"u{position}_{index}" for index in range(trim["unit_stack"])]
         lines += [f"xmu{position}_{index} {nodes[index + 1]} ibias {nodes[index]} vdd {FET['p']} w={width:g} l={trim['unit_l']:g}"
                   for index in range(trim["unit_stack"])]
+        lines.append(f"xmsw{position} d{position} 0 {nodes[-1]} vdd {FET['p']} w={trim['switch_w']:g} l={trim['switch_l']:g}")
         lines.append(f"vd{position} d{position} 0 {trim['tsum_v']:g}")
     lines += [".control", "op"] + [f"print i(vd{position})" for position in range(len(widths))] + [".endc", ".end", ""]
     return "\n".join(lines)
@@ -211,11 +211,13 @@ def trim_groups(spec, design):
     for bit in range(trim["bits"]):
         for unit in range(2 ** bit):
             name = f"{bit}_{unit}"
-            nodes = [f"u{name}_{index}" for index in range(trim["unit_stack"])] + ["tsum"]
-            bits.append(fet_line(f"msw{name}", "p", nodes[0], f"t{bit}_b", "vdd", "vdd", trim["switch_w"], trim["switch_l"]))
+            # the switch sits between the stack and tsum, so that an off unit's stack rests at vdd through its own
+            # conducting devices instead of floating between two off devices; each operating point then takes half the time
+            nodes = ["vdd"] + [f"u{name}_{index}" for index in range(trim["unit_stack"])]
             bits += [fet_line(f"mu{name}_{index}", "p", nodes[index + 1], "ibias", nodes[index], "vdd",
                               design["unit_w_um"], design["unit_l_um"]) for index in range(trim["unit_stack"])]
-    groups["current units, a switch on the supply side of each"] = bits
+            bits.append(fet_line(f"msw{name}", "p", "tsum", f"t{bit}_b", nodes[-1], "vdd", trim["switch_w"], trim["switch_l"]))
+    groups["current units, a switch on the tsum side of each"] = bits
     groups["sign: low steers into mir, high into out"] = [
         fet_line("mstm", "p", "mir", "ts", "tsum", "vdd", trim["steer_w"], trim["steer_l"]),
         fet_line("msto", "p", "out", "ts_b", "tsum", "vdd", trim["steer_w"], trim["steer_l"])]

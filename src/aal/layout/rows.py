@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 
 from . import layers as L
 from .geometry import SD_END_UM, SD_INNER_UM
-from .primitives import (CONTACT_OFFSET, CONTACT_REACH, NPC_HALF, PAD, Box, Island, draw_island, gate_bar, gate_contact,
-                         hbar, nanometres, snap, stack, strip_cut, tap_ring, vbar)
+from .primitives import (CONTACT_OFFSET, CONTACT_REACH, NPC_HALF, PAD, Box, Canvas, Island, draw_island, gate_bar,
+                         gate_contact, hbar, nanometres, snap, stack, strip_cut, tap_ring, vbar)
 
 INNER = nanometres(SD_INNER_UM)
 END = nanometres(SD_END_UM)
@@ -40,6 +40,7 @@ class Part:
     strips: list
     gates: list
     tags: list = field(default_factory=list)
+    lengths: list = field(default_factory=list)
 
     @property
     def barred(self):
@@ -86,8 +87,7 @@ def draw_row(canvas, row, x0, y0, order=None):
     for part in row.parts:
         if len(part.strips) != len(part.gates) + 1:
             raise RowError(f"{part.name}: {len(part.strips)} strips for {len(part.gates)} fingers")
-        island = Island(x, top - part.w, row.kind, part.w, part.l, part.strips, part.gates, INNER, END,
-                        part.tags or list(part.gates))
+        island = _island(part, x, top - part.w, row.kind)
         islands.append((part, island))
         x = island.x1 + row.gap
     right = islands[-1][1].x1 + (GATE_RISER + 600 if islands[-1][0].barred else 0) + RING_MARGIN + L.TAP_WIDTH
@@ -117,6 +117,8 @@ def draw_row(canvas, row, x0, y0, order=None):
             canvas.rect(L.NPC, min(xs) - NPC_HALF, bar_y - NPC_HALF, max(xs) + NPC_HALF, bar_y + NPC_HALF)
         reach = min(island.w // 2, 300)
         for index, net in enumerate(island.strips):
+            if net is None:
+                continue
             if row.rail and net == row.bulk:
                 x, y = strip_cut(canvas, island, index, island.y + reach, "met1")
                 _riser(canvas, x, rail_y, y)
@@ -148,16 +150,21 @@ class Cell:
     box: Box | None = None
 
 
-def build(canvas, rows, trunk_nets, exits, orders=None, gap=ROW_GAP):
+def build(canvas, rows, trunk_nets, exits, orders=None, gap=ROW_GAP, even=False):
     """Rows stacked upwards from y = 0, their tracks, and trunks right of the widest ring.
 
     trunk_nets are the nets that get a met3 trunk; exits maps some of them to 'top' or 'bottom', where the trunk
-    is carried to the cell's edge for the level above."""
+    is carried to the cell's edge for the level above. With even, every row takes the height of the tallest, so
+    that the rows stand at one pitch."""
+    pitch = None
+    if even:
+        trial = Canvas(canvas.name)
+        pitch = max(draw_row(trial, row, 0, 0, (orders or {}).get(index)).top for index, row in enumerate(rows)) + gap
     drawn, y = [], 0
     for index, row in enumerate(rows):
         here = draw_row(canvas, row, 0, y, (orders or {}).get(index))
         drawn.append(here)
-        y = here.top + gap
+        y = here.top + gap if pitch is None else y + pitch
     right = max(row.ring.x1 for row in drawn)
     trunks = {net: right + TRUNK_START + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
 
@@ -204,3 +211,36 @@ def build(canvas, rows, trunk_nets, exits, orders=None, gap=ROW_GAP):
         vbar(canvas, "met3", x, low, high, TRUNK)
     box = Box(min(row.ring.x0 for row in drawn), bottom, max(trunks.values(), default=right) + TRUNK // 2, top)
     return Cell(canvas, drawn, trunks, cell_exits, box)
+
+
+# islands with fingers of their own lengths
+
+@dataclass
+class SeriesIsland(Island):
+    """An island whose fingers have lengths of their own; l is the shortest."""
+
+    lengths: list = field(default_factory=list)
+
+    def strip_span(self, index):
+        if index == 0:
+            return self.x, self.x + self.end
+        start = self.x + self.end + sum(self.lengths[:index]) + (index - 1) * self.inner
+        return start, start + (self.end if index == len(self.gates) else self.inner)
+
+    def gate_span(self, index):
+        start = self.strip_span(index)[1]
+        return start, start + self.lengths[index]
+
+
+def _island(part, x, y, kind):
+    """The island of a part. A strip whose net is None joins two fingers in series and gets no contact, and a part
+    with lengths gives each finger its own length."""
+    if part.strips[0] is None or part.strips[-1] is None:
+        raise RowError(f"{part.name}: the strips at the ends of an island need a net")
+    tags = part.tags or list(part.gates)
+    if not part.lengths:
+        return Island(x, y, kind, part.w, part.l, part.strips, part.gates, INNER, END, tags)
+    if len(part.lengths) != len(part.gates):
+        raise RowError(f"{part.name}: {len(part.lengths)} lengths for {len(part.gates)} fingers")
+    return SeriesIsland(x, y, kind, part.w, min(part.lengths), part.strips, part.gates, INNER, END, tags,
+                        list(part.lengths))

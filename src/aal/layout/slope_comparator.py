@@ -1,41 +1,28 @@
 """Layout of the slope comparator: the signed ota5t cell as an instance, the ramp buffer, the reference regulator,
 the block's own transistors, the res_xhigh_po reference and the MIM ramp."""
 
-import pathlib
 from dataclasses import dataclass, field
-
-import gdstk
 
 from .. import slope_comparator as block
 from . import layers as L
 from . import ota5t as stage_layout
+from . import stage_cell
 from .primitives import Box, Canvas, PAD, hbar, mim_cap, nanometres, res_xhigh_po, stack, vbar, xhigh_po_segment_um
 from .rows import Part, Row, RowError, alternating, build
+from .stage_cell import (CHANNEL_GAP, CHANNEL_PITCH, CHANNEL_TRACK, STUB, LayoutError, Placed, channel_drops,
+                         channel_tracks, check_stage, stage_drops, via3)
 
 PORTS = list(block.PORTS)
-CHANNEL_GAP = 1500      # stage to the first channel track, and last track to the lower row
-CHANNEL_PITCH = 1000
-CHANNEL_TRACK = 400
-STUB = 500
 CELL_GAP = 3000         # between the cells of the lower row
 RAMP_GAP = 5000         # lower row to the MIM row, room for the ramp bar
 CAP_GAP = 3000
 RESISTOR_PITCH = 1500
 RESISTOR_MARGIN = 2500
 
+# the stage's met3 trunks that leave it, and the block's nets on them
+STAGE_TRUNKS = {"inp": "bout", "inn": "vref", "out": "out"}
 # nets carried by the channel under the stage, top track first
 CHANNEL = ["vref", "bout", "out", "ibias", "en", "en_b", "rst", "vin", "trip", "rx", "rgate", "rn", "vdd", "vss"]
-
-
-class LayoutError(ValueError):
-    pass
-
-
-def _via3(canvas, x, y):
-    half = L.VIA3_CUT // 2
-    canvas.centred(L.VIA3, x, y, half, half)
-    canvas.centred(L.MET3, x, y, half + L.MET3_VIA3_ENCLOSURE_ONE, half + L.MET3_VIA3_ENCLOSURE)
-    canvas.centred(L.MET4, x, y, half + L.MET4_VIA3_ENCLOSURE, half + L.MET4_VIA3_ENCLOSURE)
 
 
 # the cells of the lower row
@@ -121,14 +108,6 @@ def resistor_cell(length_um, segments):
 # the block
 
 @dataclass
-class Placed:
-    name: str
-    cell: object
-    offset: tuple
-    exits: dict            # net: (x, y) in the block's coordinates
-
-
-@dataclass
 class Drawn:
     canvas: Canvas
     cells: dict
@@ -137,77 +116,6 @@ class Drawn:
     tracks: dict = field(default_factory=dict)
     caps: list = field(default_factory=list)
     points: dict = field(default_factory=dict)
-
-
-def _free(canvas, layers, box, clearance):
-    """Whether no shape of the stage on the given layers comes within clearance of box."""
-    for layer in layers:
-        for shape in canvas.shapes.get(layer, []):
-            if (shape.x0 < box.x1 + clearance and shape.x1 > box.x0 - clearance
-                    and shape.y0 < box.y1 + clearance and shape.y1 > box.y0 - clearance):
-                return False
-    return True
-
-
-def _rail_drop(stage, rail_y, x0, x1, avoid):
-    """A place on a met1 rail of the stage where a stack up to met4 touches no met2 or met3 of the stage."""
-    half = 400
-    for x in range(x1 - 2000, x0 + 2000, -100):
-        if any(abs(x - other) < 1500 for other in avoid):
-            continue
-        if _free(stage.canvas, (L.MET2, L.MET3), Box(x - half, rail_y - half, x + half, rail_y + half), 400):
-            return x
-    raise LayoutError(f"no free place for a supply drop on the stage's rail at y {rail_y / 1000} um")
-
-
-def _bar_drop(canvas, x, y):
-    """A place on the met2 bar under (x, y) where a via2 pad meets no other met2 and no met3 of the stage."""
-    bar = next((shape for shape in canvas.shapes[L.MET2] if shape.contains(x, y)), None)
-    if bar is None:
-        raise LayoutError(f"no met2 of the stage at ({x / 1000}, {y / 1000}) um")
-    def inline(shape):
-        return (shape.y0 >= bar.y0 - 30 and shape.y1 <= bar.y1 + 30 and shape.x0 < bar.x1 and shape.x1 > bar.x0)
-
-    half = 150
-    for place in range(bar.x0 + half, bar.x1 - half, 50):
-        pad = Box(place - half, y - half, place + half, y + half)
-        touching = [shape for shape in canvas.shapes[L.MET2]
-                    if shape.x0 < pad.x1 + 200 and shape.x1 > pad.x0 - 200 and shape.y0 < pad.y1 + 200 and shape.y1 > pad.y0 - 200]
-        if all(inline(shape) for shape in touching) and _free(canvas, (L.MET3,), pad, 300):
-            return place, y
-    raise LayoutError(f"no free place for a drop on the stage's met2 bar at y {y / 1000} um")
-
-
-def stage_drops(stage):
-    """Where each of the stage's ports leaves it downwards: (x, y, layer) in the stage's own coordinates."""
-    trunks, reach, points = stage.points["trunks"], stage.points["reach"], stage.points
-    drops = {}
-    for net, port in (("inp", "bout"), ("inn", "vref"), ("out", "out")):
-        drops[port] = (trunks[net], min(y for _, y in reach[net]) - stage_layout.TRUNK // 2, "met3")
-    drops["ibias"] = (*_bar_drop(stage.canvas, *points["ibias"]), "met2")
-    drops["en"] = (points["en"][0], points["en"][1], "met3")
-    avoid = [x for x, _, _ in drops.values()]
-    supply, load = points["supply_ring"], points["load_ring"]
-    x_vdd = _rail_drop(stage, points["vdd_rail"], supply.x0, supply.x1, avoid)
-    drops["vdd"] = (x_vdd, points["vdd_rail"], "met1")
-    x_vss = _rail_drop(stage, points["vss_rail"], load.x0, load.x1, avoid + [x_vdd])
-    drops["vss"] = (x_vss, points["vss_rail"], "met1")
-    return drops
-
-
-def check_stage(stage_cell, drawn):
-    """The stage's GDS cell must be the cell that its sizing draws, shape for shape."""
-    def layers(cell):
-        found = {}
-        for polygon in cell.polygons:
-            found.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
-        return found
-
-    read, drawn_layers = layers(stage_cell), layers(drawn.canvas.cell())
-    if set(read) != set(drawn_layers) or any(
-            gdstk.boolean(read[key], drawn_layers[key], "xor", precision=1e-4) for key in read):
-        raise LayoutError("the stage's GDS is not the cell that the block's stage sizing draws; run 'aal layout ota5t' "
-                          "on the same sizing first")
 
 
 def draw(record, stage_cell=None):
@@ -239,28 +147,15 @@ def draw(record, stage_cell=None):
                  "slope_devices": {}, "slope_resistor": {}}
 
     # the stage and its drops into the channel
-    drops = stage_drops(stage)
+    drops = stage_drops(stage, STAGE_TRUNKS)
     stage_box = stage.canvas.bbox()
     channel_top = stage_box.y0 - CHANNEL_GAP
     tracks = {net: channel_top - index * CHANNEL_PITCH for index, net in enumerate(CHANNEL)}
     row_top = tracks[CHANNEL[-1]] - CHANNEL_GAP
     drawn.tracks = tracks
     stubs = {net: [] for net in CHANNEL}
-
-    for net, (x, y, layer) in drops.items():
-        track = tracks[net]
-        if layer == "met3" and net != "en":
-            vbar(canvas, "met3", x, track - STUB // 2, y + STUB // 2, STUB)
-        else:
-            # up to met4 at the stage's label, down over the stage on met4, and into the channel on met3
-            if layer != "met3":
-                stack(canvas, x, y, layer, "met3", along="x")
-            _via3(canvas, x, y)
-            turn = stage_box.y0 - 400
-            vbar(canvas, "met4", x, turn, y, CHANNEL_TRACK)
-            _via3(canvas, x, turn)
-            vbar(canvas, "met3", x, track - STUB // 2, turn, STUB)
-        stubs[net].append((x, "down"))
+    for net, xs in channel_drops(canvas, drops, tracks, stage_box).items():
+        stubs[net] += xs
 
     # the lower row, left to right, shifted where a trunk would meet a drop from the stage
     taken = [x for x, _, _ in drops.values()]
@@ -286,22 +181,15 @@ def draw(record, stage_cell=None):
                 if block_net not in tracks:
                     raise LayoutError(f"{name}: {net} leaves at the top but the channel carries no {block_net}")
                 vbar(canvas, "met3", ex, ey, tracks[block_net] + STUB // 2, STUB)
-                stubs[block_net].append((ex, "up"))
+                stubs[block_net].append(ex)
                 taken.append(ex)
 
     # channel tracks, with a via at every stub
-    for net, ends in stubs.items():
-        xs = [x for x, _ in ends]
-        if len(xs) < 1:
-            raise LayoutError(f"channel net {net} has no stub")
-        hbar(canvas, "met4", min(xs) - 1000, max(xs) + 300, tracks[net], CHANNEL_TRACK)
-        for x in xs:
-            _via3(canvas, x, tracks[net])
+    channel_tracks(canvas, stubs, tracks)
 
     # ports on the channel's met4, at the left end of each track
     for net in ("vdd", "vss", "vin", "vref", "ibias", "en", "rst", "trip"):
-        xs = [x for x, _ in stubs[net]]
-        canvas.label("met4", net, min(xs) - 600, tracks[net])
+        canvas.label("met4", net, min(stubs[net]) - 600, tracks[net])
 
     # the MIM row under the ramp buffer and the devices, and the ramp bar over it
     row_bottom = min(bottoms)
@@ -324,7 +212,7 @@ def draw(record, stage_cell=None):
     ramp_exits = [placed["rampbuf"].exits["inp"], placed["slope_devices"].exits["ramp"]]
     for x_exit, y_exit in ramp_exits:
         vbar(canvas, "met3", x_exit, ramp_y - STUB // 2, y_exit, STUB)
-        _via3(canvas, x_exit, ramp_y)
+        via3(canvas, x_exit, ramp_y)
     tops = [cap["top"] for _, cap in drawn.caps]
     plate_xs = [(box.x0 + box.x1) // 2 for box in tops]
     xs = [x for x, _ in ramp_exits] + plate_xs
@@ -354,7 +242,7 @@ def draw(record, stage_cell=None):
     drawn.caps.append(("rgate", cap))
     y_turn = cap["bottom"].y1 + 2000
     vbar(canvas, "met3", x_out, y_turn - STUB // 2, y_out, STUB)
-    _via3(canvas, x_out, y_turn)
+    via3(canvas, x_out, y_turn)
     vbar(canvas, "met4", x_out, cap["top"].y1 - 200, y_turn, CHANNEL_TRACK)
     if not cap["bottom"].x0 + 300 <= x_vss <= cap["bottom"].x1 - 300:
         raise LayoutError("the regulator's vss trunk does not stand over its compensation's bottom plate")
@@ -363,30 +251,6 @@ def draw(record, stage_cell=None):
     return drawn
 
 
-def library(record, stage_cell):
-    drawn = draw(record, stage_cell)
-    cells = {name: cell.canvas.cell() for name, cell in drawn.cells.items()}
-    top = drawn.canvas.cell()
-    top.add(gdstk.Reference(stage_cell, (0, 0)))
-    for item in drawn.placed:
-        dx, dy = item.offset
-        top.add(gdstk.Reference(cells[item.name], (dx / 1000, dy / 1000)))
-    result = gdstk.Library(unit=1e-6, precision=1e-9)
-    result.add(stage_cell, *cells.values(), top)
-    return result, drawn
-
-
 def write(record, stage_gds, path):
     """Draw the block from a parsed sizing.json, with the stage read from the GDS that aal layout ota5t wrote."""
-    try:
-        source = gdstk.read_gds(str(stage_gds))
-    except (OSError, RuntimeError) as error:
-        raise LayoutError(f"{stage_gds}: cannot read the stage's GDS ({error}); run 'aal layout ota5t' first") from None
-    stage_cell = next((cell for cell in source.cells if cell.name == "ota5t"), None)
-    if stage_cell is None:
-        raise LayoutError(f"{stage_gds} holds no cell ota5t")
-    result, drawn = library(record, stage_cell)
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    result.write_gds(str(path))
-    return drawn
+    return stage_cell.write(draw, record, stage_gds, path)
