@@ -122,16 +122,20 @@ Each row is a failing case found in the plan or in the design, its severity, the
    * - The trimmed comparator's inverter must not conduct once the comparator has decided (finding 24).
      - serious
      - The inverter's pull-up is a weak long pfet of 0.42/1 um, as in the slope comparator.
-     - The supply row of ``signoff run signoff/trimmed_comparator.toml`` on the schematic of commit fb07ea2: at most 22.08 uA at codes -31 and +31 with ``inp`` 10 mV past the threshold, at all three corners (``doc/trimmed_comparator.md``).
+     - The supply row of ``signoff run signoff/trimmed_comparator.toml -v -j 2`` on the extracted layout of commit 0b404be: at most 22.10 uA at codes -31 and +31 with ``inp`` 10 mV past the threshold, at all three corners (``doc/trimmed_comparator.md``).
    * - A calibration at one temperature does not hold (finding 26).
      - serious
      - The calibration runs at every enable; the ``drift`` bench searches at 27 C and holds the code at -40 and 125 C.
-     - The drift stretch row on the schematic of commit fb07ea2: -0.063 mV at tt against 0.49 mV.
+     - The drift stretch row on the extracted layout of commit 0b404be: -0.061 mV at tt against 0.49 mV.
    * - The search could read the thresholds instead of the comparator's output (finding 28).
      - serious
      - The calibration bench's search reads only ``trip`` against ``vdd``/2 with ``inp`` held at ``inn``, and its post script ``aal.trim_figures`` rebuilds the code from the printed decisions alone.
      - ``tests/test_trimmed_comparator.py``: the search section of the deck probes only ``v(trip)`` and ``v(vdd)``, and the post script's cases.
+   * - The trimmed comparator's 60 calibration samples cost too much for its 10 minute share of CI (finding 27). Each unit's switch sat on the supply side, so the stack of an off unit floated between two off devices, held only by subthreshold leakage, and every servo operating point needed many Newton iterations; on the extracted layout the sign-off took 11 min 15 s on two cores.
+     - serious
+     - Each unit's switch sits between its stack and ``tsum``, so an off stack rests at ``vdd`` through its own conducting devices. A calibration sample on the schematic went from 14.8 to 7.6 s; the unit current rose by 1.3 %.
+     - ``taskset -c 2,3 signoff run signoff/trimmed_comparator.toml -v -j 2`` on commit 0b404be: SIGNOFF PASS in 9 min 38 s on two cores with other runs on the machine, and the clean-clone CI on two cores (the closing note gives its time).
    * - A nominal minimum step cannot fail; unit mismatch is the real threat (finding 29).
      - minor
      - ``step_max`` and ``step_min`` are judged at the carries on 20 samples at each corner, and the 63-code table of the nominal comparator must keep 0.12 mV.
-     - The schematic sign-off of commit fb07ea2: carries 0.139 to 0.284 mV; the 63-code table caught 0.051 mV at ff_cold between codes -30 and -31, listed in ``doc/misses.md``.
+     - The extracted sign-off of commit 0b404be: carries 0.158 to 0.286 mV over the 60 samples, the 63-code table at least 0.173 mV. The 63-code table of the schematic of commit fb07ea2 once read 0.051 mV at ff_cold between codes -30 and -31; a DC sweep showed 0.243 mV, the bench's operating points were tightened to reltol 1e-5, and ``tests/test_trimmed_comparator.py`` compares them with a sweep at that code.
