@@ -9,8 +9,8 @@ from . import ota5t as stage_layout
 from . import stage_cell
 from .primitives import Box, Canvas, PAD, hbar, mim_cap, nanometres, res_xhigh_po, stack, vbar, xhigh_po_segment_um
 from .rows import Part, Row, RowError, alternating, build
-from .stage_cell import (CHANNEL_GAP, CHANNEL_PITCH, CHANNEL_TRACK, STUB, LayoutError, Placed, channel_drops,
-                         channel_tracks, check_stage, stage_drops, via3)
+from .stage_cell import (CHANNEL_TRACK, STUB, LayoutError, Placed, channel_tracks, check_stage,
+                         open_channel, stage_drops, via3)
 
 PORTS = list(block.PORTS)
 CELL_GAP = 3000         # between the cells of the lower row
@@ -108,14 +108,8 @@ def resistor_cell(length_um, segments):
 # the block
 
 @dataclass
-class Drawn:
-    canvas: Canvas
-    cells: dict
-    placed: list
-    stage: object
-    tracks: dict = field(default_factory=dict)
+class Drawn(stage_cell.Drawn):
     caps: list = field(default_factory=list)
-    points: dict = field(default_factory=dict)
 
 
 def draw(record, stage_cell=None):
@@ -149,13 +143,8 @@ def draw(record, stage_cell=None):
     # the stage and its drops into the channel
     drops = stage_drops(stage, STAGE_TRUNKS)
     stage_box = stage.canvas.bbox()
-    channel_top = stage_box.y0 - CHANNEL_GAP
-    tracks = {net: channel_top - index * CHANNEL_PITCH for index, net in enumerate(CHANNEL)}
-    row_top = tracks[CHANNEL[-1]] - CHANNEL_GAP
+    tracks, row_top, stubs = open_channel(canvas, stage, drops, CHANNEL)
     drawn.tracks = tracks
-    stubs = {net: [] for net in CHANNEL}
-    for net, xs in channel_drops(canvas, drops, tracks, stage_box).items():
-        stubs[net] += xs
 
     # the lower row, left to right, shifted where a trunk would meet a drop from the stage
     taken = [x for x, _, _ in drops.values()]

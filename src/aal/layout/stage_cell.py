@@ -2,7 +2,7 @@
 leave it, the channel of met4 tracks under it, and the block's library around it."""
 
 import pathlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import gdstk
 
@@ -26,6 +26,18 @@ class Placed:
     cell: object
     offset: tuple
     exits: dict            # net: (x, y) in the block's coordinates
+
+
+@dataclass
+class Drawn:
+    """A block drawn around the stage: its canvas, its own cells and where they are placed, and the channel."""
+
+    canvas: object
+    cells: dict
+    placed: list
+    stage: object
+    tracks: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
 
 
 def via3(canvas, x, y):
@@ -111,6 +123,18 @@ def channel_drops(canvas, drops, tracks, stage_box):
             vbar(canvas, "met3", x, track - STUB // 2, turn, STUB)
         stubs.setdefault(net, []).append(x)
     return stubs
+
+
+def open_channel(canvas, stage, drops, nets):
+    """The channel under the stage: a track for each net, top first, with each drop carried down to its track.
+    Returns the tracks, the top of the row of cells under them, and the x of each net's stubs so far."""
+    stage_box = stage.canvas.bbox()
+    top = stage_box.y0 - CHANNEL_GAP
+    tracks = {net: top - index * CHANNEL_PITCH for index, net in enumerate(nets)}
+    stubs = {net: [] for net in nets}
+    for net, xs in channel_drops(canvas, drops, tracks, stage_box).items():
+        stubs[net] += xs
+    return tracks, tracks[nets[-1]] - CHANNEL_GAP, stubs
 
 
 def channel_tracks(canvas, stubs, tracks):

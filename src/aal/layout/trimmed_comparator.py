@@ -11,8 +11,7 @@ from . import ota5t as stage_layout
 from . import stage_cell
 from .primitives import Canvas, nanometres, vbar
 from .rows import Part, Row, RowError, build
-from .stage_cell import (CHANNEL_GAP, CHANNEL_PITCH, STUB, LayoutError, Placed, channel_drops, channel_tracks,
-                         check_stage, stage_drops)
+from .stage_cell import STUB, LayoutError, Placed, channel_tracks, check_stage, open_channel, stage_drops
 
 PORTS = list(block.PORTS)
 INNER_NETS = ["out", "mir", "tsum"]
@@ -58,15 +57,9 @@ class Unit:
 
 
 @dataclass
-class Drawn:
-    canvas: Canvas
-    cells: dict
-    placed: list
-    stage: object
-    slots: list
-    units: dict
-    tracks: dict = field(default_factory=dict)
-    points: dict = field(default_factory=dict)
+class Drawn(stage_cell.Drawn):
+    slots: list = field(default_factory=list)
+    units: dict = field(default_factory=dict)
 
 
 # the units' order
@@ -324,16 +317,10 @@ def draw(record, stage_cell=None):
         cells = {LOGIC_CELL: logic_cell(logic_rows, channel), UNITS_CELL: units_cell(units, slots, channel)}
     except RowError as error:
         raise LayoutError(str(error)) from None
-    drawn = Drawn(canvas, cells, [], stage, slots, units)
+    drawn = Drawn(canvas, cells, [], stage, slots=slots, units=units)
 
-    stage_box = stage.canvas.bbox()
-    channel_top = stage_box.y0 - CHANNEL_GAP
-    tracks = {net: channel_top - index * CHANNEL_PITCH for index, net in enumerate(channel)}
-    row_top = tracks[channel[-1]] - CHANNEL_GAP
+    tracks, row_top, stubs = open_channel(canvas, stage, drops, channel)
     drawn.tracks = tracks
-    stubs = {net: [] for net in channel}
-    for net, xs in channel_drops(canvas, drops, tracks, stage_box).items():
-        stubs[net] += xs
 
     # the logic just left of the drops of out and mir, the units right of them
     taken = [x for x, _, _ in drops.values()]
