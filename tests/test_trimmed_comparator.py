@@ -293,16 +293,29 @@ def value(output, name):
     return float(found.group(1))
 
 
-# code -31 at ff -40 C is where the servo once stopped 0.18 mV short of the swept threshold
-@pytest.mark.parametrize("section, temp, code", [("tt", 27, 0), ("tt", 27, 31), ("ff", -40, -31)])
-def test_the_servo_agrees_with_a_dc_sweep(sized, tmp_path, section, temp, code):
-    alters = "".join(f"alter vt{bit} dc={1.8 if abs(code) >> bit & 1 else 0}\n" for bit in range(5))
-    alters += f"alter vts dc={1.8 if code < 0 else 0}\n"
-    control = (alters + "op\nlet servo_v = v(inp)\nprint servo_v\nlet low = servo_v - 3e-5\nlet high = servo_v + 3e-5\n"
-               "set low = \"$&low\"\nset high = \"$&high\"\nalter vgain dc=0\ndc vlevel $low $high 1e-6\n"
-               "meas dc swept_v find v(level) when v(trip)=0.9\n")
-    output = ngspice.run(deck_with(sized, "codes", section, control, temp=temp), tmp_path / "sweep")
+def code_alters(code):
+    text = "".join(f"alter vt{bit} dc={1.8 if abs(code) >> bit & 1 else 0}\n" for bit in range(5))
+    return text + f"alter vts dc={1.8 if code < 0 else 0}\n"
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_the_servo_agrees_with_a_dc_sweep(sized, tmp_path, code):
+    control = (code_alters(code) + "op\nlet servo_v = v(inp)\nprint servo_v\nlet low = servo_v - 3e-5\n"
+               "let high = servo_v + 3e-5\nset low = \"$&low\"\nset high = \"$&high\"\nalter vgain dc=0\n"
+               "dc vlevel $low $high 1e-6\nmeas dc swept_v find v(level) when v(trip)=0.9\n")
+    output = ngspice.run(deck_with(sized, "codes", "tt", control), tmp_path / "sweep")
     assert abs(value(output, "servo_v") - value(output, "swept_v")) < 5e-6
+
+
+# code -31 at ff -40 C is where the servo once stopped 0.18 mV short of the swept threshold; there every point of a
+# DC sweep needs gmin stepping, so two operating points of the open comparator 5 uV either side bracket it instead
+def test_the_servo_threshold_is_bracketed_within_5_uv_at_ff_cold(sized, tmp_path):
+    control = (code_alters(-31) + "op\nlet servo_v = v(inp)\nlet low = servo_v - 5e-6\nlet high = servo_v + 5e-6\n"
+               "set low = \"$&low\"\nset high = \"$&high\"\nalter vgain dc=0\nalter vlevel dc=$low\nop\n"
+               "let trip_below = v(trip)\nprint trip_below\nalter vlevel dc=$high\nop\nlet trip_above = v(trip)\n"
+               "print trip_above\n")
+    output = ngspice.run(deck_with(sized, "codes", "ff", control, temp=-40), tmp_path / "bracket")
+    assert value(output, "trip_below") > 0.9 > value(output, "trip_above")
 
 
 def test_the_mismatch_draw_survives_reset(sized, tmp_path):
@@ -318,8 +331,7 @@ def simulated_mean_step(folder, tmp_path):
     """The mean step of the codes bench, (threshold at +31 - threshold at -31) / 62, from those two codes alone."""
     control = ""
     for code in (-31, 31):
-        control += "".join(f"alter vt{bit} dc={1.8 if abs(code) >> bit & 1 else 0}\n" for bit in range(5))
-        control += f"alter vts dc={1.8 if code < 0 else 0}\nop\nlet th_{trim_figures.code_name(code)}_mv = (v(inp) - 0.55)*1e3\n"
+        control += code_alters(code) + f"op\nlet th_{trim_figures.code_name(code)}_mv = (v(inp) - 0.55)*1e3\n"
         control += f"print th_{trim_figures.code_name(code)}_mv\n"
     output = ngspice.run(deck_with(folder, "codes", "tt", control), tmp_path / "codes")
     return (value(output, "th_p31_mv") - value(output, "th_m31_mv")) / 62

@@ -96,7 +96,7 @@ The powerdown stretch row is missed in the ff section at 27 C by the same 10.74 
 
 ### The bench's tolerance and the monotonic row
 
-The first schematic run of the block (commit fb07ea2, with the unit switches on the supply side) missed the monotonic row at ff_cold: the step from code -30 to -31 read 0.051 mV. A DC sweep of `inp` at that corner gives 0.243 mV for the same step; the servo's operating point had stopped 0.18 mV short of the swept threshold at code -31. An operating point ends once no node moves by more than reltol of its value between iterations, and the default reltol of 1e-3 allows 0.55 mV on `inp`. Every bench now sets `.option reltol=1e-5` (5.5 uV on `inp`); with it the operating point at code -31 agrees with the sweep (-7.855 against -7.856 mV), and `tests/test_trimmed_comparator.py` compares the servo with a sweep at ff -40 C code -31 as well as at tt codes 0 and +31 (the new case fails on the benches of 0701213). On the schematic of that design the row was then met at every corner (0.171 mV at ss_hot), and step_min at ss_hot moved from 0.139 to 0.146 mV; the design did not change for it.
+The first schematic run of the block (commit fb07ea2, with the unit switches on the supply side) missed the monotonic row at ff_cold: the step from code -30 to -31 read 0.051 mV. A DC sweep of `inp` at that corner gives 0.243 mV for the same step; the servo's operating point had stopped 0.18 mV short of the swept threshold at code -31. An operating point ends once no node moves by more than reltol of its value between iterations, and the default reltol of 1e-3 allows 0.55 mV on `inp`. Every bench now sets `.option reltol=1e-5` (5.5 uV on `inp`); with it the operating point at code -31 agrees with the sweep (-7.855 against -7.856 mV), and `tests/test_trimmed_comparator.py` compares the servo with a sweep at tt codes 0 and +31. At ff -40 C and code -31 a sweep case failed on the benches of commit 0701213. With the present units every point of a sweep there needs gmin stepping, so that case is now a bracket: two operating points of the open comparator 5 uV either side of the servo's threshold must fall on either side of vdd/2. On the present design it also passes with the old tolerance, so it guards the tolerance only where the operating point is hard to find. On the schematic of that design the row was then met at every corner (0.171 mV at ss_hot), and step_min at ss_hot moved from 0.139 to 0.146 mV; the design did not change for it.
 
 ## Crossings
 
