@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -103,17 +104,22 @@ def small_stage(tmp_path_factory):
     return folder / "ota5t"
 
 
-def test_forty_samples_with_one_seed_give_the_same_report_twice(small_stage, capsys):
+RECORDED = ROOT / "tests" / "cases" / "verify_small_stage_report.md"
+RECORD_NOTE = ("<!-- recorded by tests/test_verify.py (RECORD_VERIFY=1 pytest -k forty_samples): the report of aal verify "
+               "ota5t --corners tt --mc 40 --seed 11 on the eight-finger stage, its folder written as FOLDER -->\n")
+
+
+def test_forty_samples_with_one_seed_give_the_recorded_report(small_stage, capsys):
     arguments = ["verify", "ota5t", "--corners", "tt", "--mc", "40", "--seed", "11", "--folder", str(small_stage)]
-    first_status = main(arguments)
-    first = (small_stage / "verify" / "report.md").read_text()
-    second_status = main(arguments)
-    assert (small_stage / "verify" / "report.md").read_text() == first
-    assert first_status == second_status
-    assert "seed 11" in first and "| tt | 0.000 |" in first and "11 to 50 |" in first
-    assert "Worst against its tolerance: " in first
+    main(arguments)
+    report = (small_stage / "verify" / "report.md").read_text().replace(str(small_stage), "FOLDER")
+    if os.environ.get("RECORD_VERIFY") == "1":
+        RECORDED.write_text(RECORD_NOTE + report)
+    assert RECORDED.read_text() == RECORD_NOTE + report
+    assert "seed 11" in report and "| tt | 0.000 |" in report and "11 to 50 |" in report
+    assert "Worst against its tolerance: " in report
     printed = capsys.readouterr().out
-    assert printed.count("verify: FAIL") + printed.count("verify: PASS") == 2
+    assert printed.count("verify: FAIL") + printed.count("verify: PASS") == 1
 
 
 def test_a_miss_prints_one_line_naming_figure_corner_and_values(small_stage, capsys):
