@@ -134,7 +134,7 @@ Each row is a failing case found in the plan or in the design, its severity, the
    * - The trimmed comparator's 60 calibration samples cost too much for its 10 minute share of CI (finding 27). Each unit's switch sat on the supply side, so the stack of an off unit floated between two off devices, held only by subthreshold leakage, and every servo operating point needed many Newton iterations; on the extracted layout the sign-off took 11 min 15 s on two cores.
      - serious
      - Each unit's switch sits between its stack and ``tsum``, so an off stack rests at ``vdd`` through its own conducting devices. A calibration sample on the schematic went from 14.8 to 7.6 s; the unit current rose by 1.3 %.
-     - ``taskset -c 2,3 signoff run signoff/trimmed_comparator.toml -v -j 2`` on commit 0b404be: SIGNOFF PASS in 9 min 38 s on two cores with other runs on the machine, and the clean-clone CI on two cores (the closing note gives its time).
+     - ``taskset -c 2,3 signoff run signoff/trimmed_comparator.toml -v -j 2`` on commit 0b404be: SIGNOFF PASS in 9 min 38 s on two cores with other runs on the machine. The benches then gained ``.option rshunt=1e12``, the size of the default gmin, because most operating points at 27 and -40 C still fell back to gmin stepping: 6 min 9 s on two cores, no figure moved by more than 2.4 uV (``doc/trimmed_comparator.md``).
    * - A nominal minimum step cannot fail; unit mismatch is the real threat (finding 29).
      - minor
      - ``step_max`` and ``step_min`` are judged at the carries on 20 samples at each corner, and the 63-code table of the nominal comparator must keep 0.12 mV.

@@ -1,5 +1,5 @@
 {% import "trimmed_bench.j2" as bench with context %}* trimmed_comparator supply current while disabled, every trim bit high, reference off
-{{ bench.front(enable="0", reference="0") }}
+{{ bench.front(enable="0", reference="0", shunt=false) }}
 .param servo=0 b4=1 b3=1 b2=1 b1=1 b0=1
 .control
 op

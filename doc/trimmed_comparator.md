@@ -43,7 +43,7 @@ The residual keeps the sign of the untrimmed offset and is bounded by the larges
 
 ## Benches
 
-The benches are written with the netlist into `build/trimmed_comparator/benches/`. In each, `inp` comes from a source that follows `trip` about vdd/2 (gain 1), so one operating point lands on the threshold within the offset over the comparator's gain, or is held at a set level (gain 0). The code bits and the servo's gain are parameters of the bench, so one ngspice process can search with `alterparam` and `reset`. A reset reloads the circuit, so the carries and the code table are set by `alter` on the bit sources without one. On the extracted netlist a calibration sample takes about 20 s on one core, nearly all of it in its 25 operating points; the five resets take about 1 s of it.
+The benches are written with the netlist into `build/trimmed_comparator/benches/`. In each, `inp` comes from a source that follows `trip` about vdd/2 (gain 1), so one operating point lands on the threshold within the offset over the comparator's gain, or is held at a set level (gain 0). The code bits and the servo's gain are parameters of the bench, so one ngspice process can search with `alterparam` and `reset`. A reset reloads the circuit, so the carries and the code table are set by `alter` on the bit sources without one. On the extracted netlist a calibration sample takes 7 to 16 s on one core (means of 8.6, 7.2 and 11.0 s at tt, ss_hot and ff_cold), nearly all of it in its 25 operating points; the five resets take about 1 s of it. The benches add 1 Tohm from every node to ground (`.option rshunt=1e12`, the size of the default gmin), without which most operating points at 27 and -40 C fell back to gmin stepping and a sample took about 20 s. The power-down bench, which measures nanoamperes, goes without it.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -70,17 +70,17 @@ The ports and the inner nets `out`, `mir` and `tsum` are labelled on met4 in the
 
 ## Sign-off
 
-`signoff/trimmed_comparator.toml` runs DRC, LVS with device sizes, extraction and every row on the extracted layout at tt, ss_hot and ff_cold, with 20 mismatch samples a corner on the calibration rows, and the planted fault `trim_msb_open`. The run was `taskset -c 2,3 signoff run signoff/trimmed_comparator.toml -v -j 2 --out build/lead_trimmed_x1` on the views of commit 0b404be. It ended in SIGNOFF PASS after 9 min 38 s of wall time on two cores (the spec check 506 s, the fault 72 s), while other runs shared the machine; the plan's budget is 10 minutes. The schematic column comes from `signoff sim signoff/trimmed_comparator.toml calibration codes drift supply powerdown --schematic -j 2 --out build/lead_trimmed_s1` on the same views (4 min 9 s on two cores). Extraction renumbers the devices, so a sample's mismatch draw differs between the two netlists, and the samples are compared as sets.
+`signoff/trimmed_comparator.toml` runs DRC, LVS with device sizes, extraction and every row on the extracted layout at tt, ss_hot and ff_cold, with 20 mismatch samples a corner on the calibration rows, and the planted fault `trim_msb_open`. The run was `taskset -c 0,1 signoff run signoff/trimmed_comparator.toml -v -j 2 --out build/lead_trimmed_x2` on the views of the commit that follows 0b404be and gives the benches `.option rshunt=1e12`. It ended in SIGNOFF PASS after 6 min 9 s of wall time on two cores (the spec check 311 s, the fault 58 s); the plan's budget is 10 minutes. The same run without the shunt (`build/lead_trimmed_x1`, commit 0b404be) took 9 min 38 s, and no figure of the two runs differs by more than 2.4 uV (the range row) or 2.4 nA (the supply row). The schematic column comes from `signoff sim signoff/trimmed_comparator.toml calibration codes drift supply powerdown --schematic -j 2 --out build/lead_trimmed_s1` on commit 0b404be (4 min 9 s on two cores). Extraction renumbers the devices, so a sample's mismatch draw differs between the two netlists, and the samples are compared as sets.
 
 | Row | Limit | tt | ss_hot | ff_cold | Worst on the schematic |
 |---|---|---|---|---|---|
-| residual, 20 samples (mV) | within 0.30 | -0.201 to +0.203 | -0.131 to +0.165 | -0.221 to +0.178 | +0.236 (ff_cold) |
+| residual, 20 samples (mV) | within 0.30 | -0.201 to +0.204 | -0.132 to +0.165 | -0.221 to +0.178 | +0.236 (ff_cold) |
 | residual_fine, stretch (mV) | within 0.15 | missed | missed | missed | missed |
-| step_max, 20 samples (mV) | at most 0.30 | 0.247 | 0.197 | 0.286 | 0.270 (ff_cold) |
+| step_max, 20 samples (mV) | at most 0.30 | 0.247 | 0.196 | 0.286 | 0.270 (ff_cold) |
 | step_min, 20 samples (mV) | at least 0.10 | 0.193 | 0.158 | 0.217 | 0.149 (ss_hot) |
-| range, nominal (mV) | at least 4.5 | 6.67 | 5.38 | 7.53 | 5.38 (ss_hot) |
+| range, nominal (mV) | at least 4.5 | 6.66 | 5.38 | 7.53 | 5.38 (ss_hot) |
 | monotonic, nominal (mV) | at least 0.12 | 0.215 | 0.173 | 0.242 | 0.173 (ss_hot) |
-| supply (uA) | at most 23 | 21.92 | 21.79 | 22.10 | 22.10 (ff_cold) |
+| supply (uA) | at most 23 | 21.93 | 21.80 | 22.10 | 22.10 (ff_cold) |
 | drift, stretch (mV) | within 0.49 | -0.061 | | | -0.061 |
 | powerdown at 27 C, stretch (nA) | at most 10 | 1.37 | 0.29 | 10.74, missed | 10.74, missed |
 
@@ -90,7 +90,7 @@ The untrimmed offsets of the extracted samples have a mean of -0.09, +0.09 and -
 
 ![Untrimmed and trimmed offsets of the 60 calibration samples of the extracted run](figures/trimmed_offsets.png)
 
-The histogram is drawn by `.venv/bin/python tools/trimmed_study.py histogram --run build/lead_trimmed_x1 --label "extracted layout"` from the `untrimmed_mv` and `residual_mv` that the calibration post script printed for each sample.
+The histogram is drawn by `.venv/bin/python tools/trimmed_study.py histogram --run build/lead_trimmed_x1 --label "extracted layout"` (the run without the shunt) from the `untrimmed_mv` and `residual_mv` that the calibration post script printed for each sample.
 
 The powerdown stretch row is missed in the ff section at 27 C by the same 10.74 nA on the schematic, so the layout adds nothing to it.
 
