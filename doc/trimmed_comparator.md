@@ -70,7 +70,7 @@ The ports and the inner nets `out`, `mir` and `tsum` are labelled on met4 in the
 
 ## Sign-off
 
-`signoff/trimmed_comparator.toml` runs DRC, LVS with device sizes, extraction and every row on the extracted layout at tt, ss_hot and ff_cold, with 20 mismatch samples a corner on the calibration rows, and the planted fault `trim_msb_open`. The run was `taskset -c 0,1 signoff run signoff/trimmed_comparator.toml -v -j 2 --out build/lead_trimmed_x2` on the views of the commit that follows 0b404be and gives the benches `.option rshunt=1e12`. It ended in SIGNOFF PASS after 6 min 9 s of wall time on two cores (the spec check 311 s, the fault 58 s); the plan's budget is 10 minutes. The same run without the shunt (`build/lead_trimmed_x1`, commit 0b404be) took 9 min 38 s, and no figure of the two runs differs by more than 2.4 uV (the range row) or 2.4 nA (the supply row). The schematic column comes from `signoff sim signoff/trimmed_comparator.toml calibration codes drift supply powerdown --schematic -j 2 --out build/lead_trimmed_s1` on commit 0b404be (4 min 9 s on two cores). Extraction renumbers the devices, so a sample's mismatch draw differs between the two netlists, and the samples are compared as sets.
+`signoff/trimmed_comparator.toml` runs DRC, LVS with device sizes, extraction and every row on the extracted layout at tt, ss_hot and ff_cold, with 20 mismatch samples a corner on the calibration rows, and the planted fault `trim_msb_open`. The run was `taskset -c 0,1 signoff run signoff/trimmed_comparator.toml -v -j 2 --out build/lead_trimmed_x2` on the views of commit 66761dd, which gives the benches `.option rshunt=1e12`. It ended in SIGNOFF PASS after 6 min 9 s of wall time on two cores (the spec check 311 s, the fault 58 s); the plan's budget is 10 minutes. The same run without the shunt (`build/lead_trimmed_x1`, commit 0b404be) took 9 min 38 s, and no figure of the two runs differs by more than 2.4 uV (the range row) or 2.4 nA (the supply row). The schematic column comes from `signoff sim signoff/trimmed_comparator.toml calibration codes drift supply powerdown --schematic -j 2 --out build/lead_trimmed_s1` on commit 0b404be (4 min 9 s on two cores). Extraction renumbers the devices, so a sample's mismatch draw differs between the two netlists, and the samples are compared as sets.
 
 | Row | Limit | tt | ss_hot | ff_cold | Worst on the schematic |
 |---|---|---|---|---|---|
