@@ -152,3 +152,7 @@ The trim adds wiring to `out` and `mir` (56.7 and 56.9 fF against 39.4 and 46.5 
 | -31 | 10.45 | 10.08 | 58.31 | 59.73 |
 
 Extraction lowers the unity-gain frequency into 2 pF by 3.6 to 4.3 % at every code, and mid or full code moves it by at most 0.6 % from code 0 on either netlist. The gain (46.0 to 46.2 dB) and the supply do not change with extraction. Inside the block the stage drives only the inverter, not 2 pF, so these figures describe the stage and are judged by no row of this block. They lie under the stage's own 10 MHz ugf row (10.21 MHz on the stage's extracted layout alone), by up to 0.15 MHz at code +31, because `out` carries the inverter, the steering drain and 17 fF more wiring.
+
+## Run times
+
+A clean-clone CI run of commit cb2e3b4 (`CI=true bash .ci/run`, HOME empty, a copy of `shared/` beside the clone, pinned to two cores with `taskset -c 0,1`) took 24 min 37 s and exited 0, while other runs shared the machine's other cores. pytest (827 tests and one strict xfail) took 7 min 47 s, the stage's sign-off spec 69 s and faults 149 s, the slope comparator's spec 172 s and fault 54 s, and this block's spec 297 s and fault 61 s, inside the plan's 10 minutes for it.
