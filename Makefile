@@ -7,7 +7,7 @@ CONFIG = signoff/ota5t.toml
 CHARACTERIZE = --device pfet_01v8 --device nfet_01v8 --L 0.5,1,2,4 --corners tt,ss,ff --temps -40,27,125
 TABLES = build/tables/mismatch.json
 
-.PHONY: all install tables views stage slope trimmed rules test drc lvs pex signoff wiring
+.PHONY: all install tables views stage slope trimmed flash rules test drc lvs pex signoff wiring
 
 all: install tables views rules signoff
 
@@ -24,7 +24,7 @@ tables: $(TABLES)
 $(TABLES): | install
 	$(AAL) characterize $(CHARACTERIZE) --mismatch 1000 --seed 1
 
-views: stage slope trimmed
+views: stage slope trimmed flash
 
 stage: install $(TABLES)
 	$(AAL) size ota5t --spec specs/slope_preamp.toml --tables build/
@@ -39,6 +39,10 @@ trimmed: install $(TABLES)
 	$(AAL) size trimmed-comparator --spec specs/trimmed_comparator.toml --tables build/
 	$(AAL) layout trimmed-comparator
 
+# the flash has no layout yet; its stage's targets come from its rows, written beside its views
+flash: install $(TABLES)
+	$(AAL) size flash-adc --spec specs/flash_adc.toml --tables build/
+
 rules: install
 	$(PYTHON) rules/guard_ring.py build/gds/ota5t.gds --cell ota5t
 	$(PYTHON) rules/guard_ring.py build/gds/slope_comparator.gds --cell slope_comparator
@@ -48,6 +52,7 @@ signoff:
 	signoff run $(CONFIG)
 	signoff run signoff/slope_comparator.toml
 	signoff run signoff/trimmed_comparator.toml
+	signoff run signoff/flash_adc.toml
 
 test: install
 	$(PYTHON) -m pytest -q --durations=20

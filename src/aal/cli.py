@@ -19,10 +19,10 @@ class UsageError(Exception):
 
 
 def size(arguments):
-    if arguments.block in ("slope-comparator", "trimmed-comparator"):
+    if arguments.block in ("slope-comparator", "trimmed-comparator", "flash-adc"):
         return size_block(arguments)
     if arguments.block != "ota5t":
-        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t, slope-comparator, trimmed-comparator)")
+        raise UsageError(f"unknown block {arguments.block!r} (known: ota5t, slope-comparator, trimmed-comparator, flash-adc)")
     chosen = [flag for flag, value in (("--sizes", arguments.sizes), ("--model", arguments.model), ("--spec", arguments.spec)) if value]
     if len(chosen) != 1:
         raise UsageError("give exactly one of --sizes FILE, --model NAME or --spec FILE")
@@ -189,7 +189,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     sizing = commands.add_parser("size", help="size a block and write its netlist, benches and pin list")
-    sizing.add_argument("block", help="ota5t or slope-comparator")
+    sizing.add_argument("block", help="ota5t, slope-comparator, trimmed-comparator or flash-adc")
     sizing.add_argument("--sizes", help="a sizes file (TOML) with every device's w, l and fingers")
     sizing.add_argument("--model", help="a named model of the lesson")
     sizing.add_argument("--spec", help="a sizing specification (TOML)")

@@ -2,6 +2,8 @@
 
 import json
 import math
+import re
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -42,6 +44,7 @@ FIGURES = {
     "ac.gain_db": "gain_db",
     "ac.ugf_mhz": "ugf_mhz",
     "offset.vos_mv": "offset_mv",
+    "offset.sigma_mv": "offset_sigma_mv",
     "loop.pm_deg": "pm_deg",
     "supply.idd_ua": "idd_ua",
     "startup.settle_us": "settle_us",
@@ -93,8 +96,9 @@ def check_table(path, where, value, wanted):
     return float(value)
 
 
-def read_spec(path):
-    """The design choices of a sizing specification, checked whole, with the limits file that it names."""
+def read_spec(path, limits=None):
+    """The design choices of a sizing specification, checked whole, with the limits file that it names or the one
+    given in its place."""
     path = Path(path)
     spec = check_table(path, "", read_toml(path, SpecError), SCHEMA)
 
@@ -125,9 +129,9 @@ def read_spec(path):
     if not wiring_path.is_file():
         raise SpecError(f"{path}: wiring: no such file {wiring_path}")
     spec["wiring"] = check_table(wiring_path, "", read_toml(wiring_path, SpecError), WIRING)["wiring"]
-    limits_path = (path.parent / spec["limits"]).resolve()
+    limits_path = (path.parent / spec["limits"]).resolve() if limits is None else Path(limits)
     spec["limits_path"] = limits_path
-    spec["limits_name"] = spec["limits"]
+    spec["limits_name"] = spec["limits"] if limits is None else str(limits)
     spec["source"] = str(path)
     spec["corners"], spec["rows"] = read_limits(limits_path, path)
     spec["units"] = round(units)
@@ -147,8 +151,12 @@ def read_limits(path, spec_path):
         for key, kind in (("name", str), ("process", str), ("vdd", (int, float)), ("temp", (int, float))):
             if not isinstance(corner.get(key), kind) or isinstance(corner.get(key), bool):
                 raise SpecError(f"{path}: corner[{index}].{key}: missing or of the wrong type")
+        for key in ("vcm", "vout"):
+            if key in corner and (isinstance(corner[key], bool) or not isinstance(corner[key], (int, float))):
+                raise SpecError(f"{path}: corner[{index}].{key}: must be a number in V")
         found.append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
-                     | {key: corner[key] for key in ("res", "cap") if key in corner})
+                     | {key: corner[key] for key in ("res", "cap") if key in corner}
+                     | {key: float(corner[key]) for key in ("vcm", "vout") if key in corner})
     for index, row in enumerate(rows):
         if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
             raise SpecError(f"{path}: spec[{index}]: needs a name and a figure")
@@ -185,6 +193,7 @@ class Kit:
     tables: dict = field(default_factory=dict)
     junctions: dict = field(default_factory=dict)
     mismatch: dict = field(default_factory=dict)
+    fingers: dict = field(default_factory=dict)
 
 
 def load_kit(spec, given):
@@ -220,7 +229,102 @@ def load_kit(spec, given):
                 key = f"{where}.lengths" if where in ("pair", "load") else "unit.tail.l"
                 raise SpecError(f"{spec['source']}: {key}: L {length:g} um is not characterised in {folder} ({known})")
     kit.mismatch = load_mismatch(folder, kinds, command)
+    characterised = float(kit.tables[spec["pair"]["kind"], REFERENCE["process"]].sidecar["grid"]["finger_um"])
+    if abs(spec["pair"]["finger_w"] - characterised) > 1e-9:
+        scale_fingers(spec, kit, characterised)
     return kit
+
+
+# pair fingers of another width than the tables'
+
+FINGER_VSD = 0.5
+FET_MODEL = "sky130_fd_pr__{}"
+
+
+class FingerTable:
+    """A table read for fingers of another width: the kit bins its models by width, so a wider finger carries another
+    current per um at the same bias. Its current per width is scaled by the ratio measured at each length and
+    temperature; gm/ID, gm/gds and the capacitances per width are read unchanged."""
+
+    def __init__(self, table, factors):
+        self.table, self.factors = table, factors
+
+    def __getattr__(self, name):
+        return getattr(self.table, name)
+
+    def factor(self, length, temperature):
+        """The ratio at the pair's lengths; other devices of the kind keep the tables' current per width."""
+        if not any(abs(l - length) < 1e-9 for l, _ in self.factors):
+            return 1.0
+        found = next((factor for (l, t), factor in self.factors.items()
+                      if abs(l - length) < 1e-9 and abs(t - temperature) < 1e-9), None)
+        if found is None:
+            raise SizingError(f"no measured finger ratio at L {length:g} um and {temperature:g} C; the pair's fingers "
+                              "are scaled only at the temperatures of the specification's corners")
+        return found
+
+    def value(self, quantity, length, temperature, vgs, vds):
+        found = self.table.value(quantity, length, temperature, vgs, vds)
+        return found * self.factor(length, temperature) if quantity == "id_w" else found
+
+    def plane(self, quantity, length, temperature):
+        found = self.table.plane(quantity, length, temperature)
+        return found * self.factor(length, temperature) if quantity == "id_w" else found
+
+
+def finger_deck(spec, table, corner, characterised):
+    """One finger of the pair's width and one of the tables' at each candidate length, at the pair's gm/ID."""
+    kind, finger = spec["pair"]["kind"], spec["pair"]["finger_w"]
+    lines = [f"* pair fingers of {finger:g} and {characterised:g} um at {corner['process']}, {corner['temp']:g} C",
+             f".lib {ngspice.kit_library()} {corner['process']}", f".temp {corner['temp']:g}", "vs s 0 1.8",
+             f"vd d 0 {1.8 - FINGER_VSD:g}"]
+    for index, length in enumerate(spec["pair"]["lengths"]):
+        try:
+            vsg = table.vgs_at_gm_id(spec["pair"]["gm_id"], length, corner["temp"], FINGER_VSD)
+        except tables.TableError as error:
+            raise TargetError(str(error)) from None
+        lines += [f"vg{index} g{index} 0 {1.8 - vsg:.6f}",
+                  f"vw{index} d wide{index} 0", f"vc{index} d narrow{index} 0",
+                  f"xw{index} wide{index} g{index} s s {FET_MODEL.format(kind)} w={finger:g} l={length:g}",
+                  f"xc{index} narrow{index} g{index} s s {FET_MODEL.format(kind)} w={characterised:g} l={length:g}"]
+    lines += [".control", "op"] + [f"print i(vw{index}) i(vc{index})" for index in range(len(spec["pair"]["lengths"]))]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def scale_fingers(spec, kit, characterised):
+    """Measure the current per um of one pair finger against one of the tables' at every corner's process and
+    temperature, and read the pair's kind through a FingerTable from then on."""
+    kind = spec["pair"]["kind"]
+    wanted = {}
+    for corner in [REFERENCE] + spec["corners"]:
+        wanted.setdefault(corner["process"], set()).add(corner["temp"])
+    jobs = [(process, temperature) for process, temps in wanted.items() for temperature in sorted(temps)]
+    with tempfile.TemporaryDirectory(prefix="aal-fingers-") as runs:
+        def run(job):
+            process, temperature = job
+            deck = finger_deck(spec, kit.tables[kind, process], {"process": process, "temp": temperature}, characterised)
+            return ngspice.run(deck, Path(runs) / f"{process}_{temperature:g}", "fingers.sp")
+
+        try:
+            outputs = ngspice.pool([lambda job=job: run(job) for job in jobs], 2)
+        except ngspice.NgspiceError as error:
+            raise SizingError(str(error)) from None
+    factors = {}
+    for (process, temperature), output in zip(jobs, outputs):
+        for index, length in enumerate(spec["pair"]["lengths"]):
+            found = re.search(rf"^i\(vw{index}\)\s*=\s*(\S+)\s*$.*?^i\(vc{index}\)\s*=\s*(\S+)", output, re.M | re.S)
+            try:
+                wide, narrow = (abs(float(value)) for value in found.groups())
+            except (AttributeError, ValueError):
+                raise SizingError(f"pair fingers at {process} {temperature:g} C: the run printed no currents at "
+                                  f"L {length:g} um") from None
+            if not (wide > 0 and narrow > 0):
+                raise SizingError(f"pair fingers at {process} {temperature:g} C: no current at L {length:g} um")
+            factor = (wide / spec["pair"]["finger_w"]) / (narrow / characterised)
+            factors.setdefault(process, {})[length, temperature] = factor
+            kit.fingers[f"{process} {temperature:g} C L {length:g}"] = factor
+    for process, found in factors.items():
+        kit.tables[kind, process] = FingerTable(kit.tables[kind, process], found)
 
 
 def load_mismatch(folder, kinds, command):
@@ -306,13 +410,14 @@ def switch_drop(table, unit, temperature, vdd, carried):
 # operating point
 
 def operating_point(spec, kit, sizes, corner):
-    """Node voltages, currents and every device's bias at one corner, with the pair balanced and out at the common mode."""
+    """Node voltages, currents and every device's bias at one corner, with the pair balanced and out at the common
+    mode, or at the corner's own common mode and output where it gives them."""
     process, temperature, vdd = corner["process"], corner["temp"], corner["vdd"]
     p, n = kit.tables[sizes["m1"].kind, process], kit.tables[sizes["m3"].kind, process]
-    vcm, iref = spec["stage"]["vcm"], spec["stage"]["iref_ua"] * 1e-6
+    vcm, iref = corner.get("vcm", spec["stage"]["vcm"]), spec["stage"]["iref_ua"] * 1e-6
     units = spec["units"]
     tail_unit, switch_unit = sizes["mr"], sizes["menr"]
-    vout = vcm
+    vout = corner.get("vout", vcm)
 
     drop_r = switch_drop(p, switch_unit, temperature, vdd, iref)
     vsg_r = vgs_for(p, tail_unit, temperature, iref, what="the reference diode MR")
@@ -472,14 +577,19 @@ def predict(spec, kit, sizes, corner, wiring_ff):
     point = operating_point(spec, kit, sizes, corner)
     cload = spec["stage"]["cload_pf"] * 1e-12
     wiring = {net: value * 1e-15 for net, value in wiring_ff.items()}
+    forward = open_loop(point, wiring, cload)
+    unresolved = {}
     try:
-        forward = open_loop(point, wiring, cload)
         ugf = crossing(forward)
+    except ValueError as error:
+        ugf, unresolved["ugf_mhz"] = math.nan, f"small-signal model at {corner['name']}: {error}"
+    try:
         loop = loop_gain(point, wiring, cload)
         crossover = crossing(loop)
         phase_margin = 180 + phase_at(loop, crossover)
     except ValueError as error:
-        raise SizingError(f"small-signal model at {corner['name']}: {error}") from None
+        crossover = phase_margin = math.nan
+        unresolved["pm_deg"] = f"small-signal model at {corner['name']}: {error}"
     d = point["devices"]
     cout = cload + wiring["out"] + sum(d[name]["cdd"] + d[name]["cj"] for name in ("m2", "m4"))
     systematic, sigma = offset(spec, kit, sizes, point)
@@ -494,6 +604,7 @@ def predict(spec, kit, sizes, corner, wiring_ff):
         "idd_ua": (point["itail"] + point["iref"]) * 1e6,
         "settle_us": startup(kit, sizes, point, corner, cout),
         "vn_nv": thermal_noise(point, corner["temp"]),
+        "unresolved": unresolved,
     }
     return figures, point
 
@@ -610,6 +721,9 @@ def size_candidate(spec, kit, candidate):
         candidate.figures[corner["name"]] = figures
         candidate.points[corner["name"]] = point
         for row in rows:
+            # a comparator's stage may have no unity-gain crossing, which only a row that judges it needs
+            if FIGURES[row["figure"]] in figures["unresolved"]:
+                raise SizingError(figures["unresolved"][FIGURES[row["figure"]]])
             value = figures[FIGURES[row["figure"]]]
             here = margin(row, value)
             candidate.margins[row["name"]] = min(candidate.margins.get(row["name"], math.inf), here)
@@ -657,14 +771,17 @@ def stage_sizes(spec, chosen):
 
 def prediction_record(spec, kit, candidates, chosen):
     def rounded(value):
-        return float(f"{value:.6g}") if isinstance(value, float) else value
+        if isinstance(value, float):
+            return float(f"{value:.6g}") if math.isfinite(value) else None
+        return value
 
     corners = {}
     for corner in spec["corners"]:
         point = chosen.points[corner["name"]]
         devices = {name: {key: rounded(value) for key, value in device.items()} for name, device in point["devices"].items()}
         corners[corner["name"]] = {
-            "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"],
+            "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
+        corners[corner["name"]] |= {key: corner[key] for key in ("vcm", "vout") if key in corner} | {
             "figures": {figure: rounded(chosen.figures[corner["name"]][key]) for figure, key in FIGURES.items()}
             | {"offset.mean_mv": rounded(chosen.figures[corner["name"]]["offset_mean_mv"]),
                "offset.sigma_mv": rounded(chosen.figures[corner["name"]]["offset_sigma_mv"]),
@@ -678,6 +795,7 @@ def prediction_record(spec, kit, candidates, chosen):
         "spec": spec["source"],
         "limits": spec["limits_name"],
         "tables": str(kit.folder),
+        "finger_current_ratio": {name: rounded(value) for name, value in kit.fingers.items()},
         "choice": {"pair_l": chosen.pair_l, "fingers": chosen.fingers, "finger_w": chosen.pair_w,
                    "load_l": chosen.load_l, "load_w": chosen.load_w, "load_fingers": chosen.load_fingers},
         "margins": {name: rounded(value) for name, value in chosen.margins.items()},
@@ -696,8 +814,11 @@ def report(spec, kit, candidates, chosen):
     lines = [f"ota5t sized from {spec['source']} with the tables in {kit.folder}",
              f"rows and corners from {spec['limits_name']}: {corners}",
              f"wiring per pair finger: {spec['wiring']['out_ff_per_finger']:g} fF on out, "
-             f"{spec['wiring']['mir_ff_per_finger']:g} fF on mir ({spec['wiring']['run']})",
-             "",
+             f"{spec['wiring']['mir_ff_per_finger']:g} fF on mir ({spec['wiring']['run']})"]
+    if kit.fingers:
+        lines.append(f"pair fingers of {spec['pair']['finger_w']:g} um: current per um against the tables' fingers "
+                     f"scaled by " + ", ".join(f"{value:.3f} ({name})" for name, value in kit.fingers.items()))
+    lines += ["",
              "candidates: worst-corner margin of each binding row, in percent of its limit",
              "  pair L  fingers  load L  load W  " + "  ".join(f"{name:>12}" for name in names) + "       least"]
     for c in candidates:

@@ -119,6 +119,10 @@ class Table:
                              f"({self.label(length, temperature)})")
         return result
 
+    def plane(self, quantity, length, temperature):
+        """A quantity over the VGS and VDS axes at one characterised length and temperature."""
+        return self._plane(quantity, length, temperature)
+
     def curve(self, quantity, length, temperature, vds):
         """A quantity against the VGS axis at one VDS, interpolated between drain columns."""
         plane = self._plane(quantity, length, temperature)

@@ -1,10 +1,10 @@
 """Figures of the trimmed comparator's benches from their run.log: python -m aal.trim_figures BENCH [LOG]."""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from . import postscript
 
 BITS = (4, 3, 2, 1, 0)
 CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (-1, 0), (-2, -1), (-4, -3), (-8, -7), (-16, -15))
@@ -131,24 +131,7 @@ BENCHES = {"calibration": calibration, "codes": codes, "drift": drift, "cost": c
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    if not arguments or arguments[0] not in BENCHES or len(arguments) > 2:
-        print(f"usage: python -m aal.trim_figures {'|'.join(BENCHES)} [LOG]", file=sys.stderr)
-        return 2
-    path = Path(arguments[1]) if len(arguments) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        print(f"trim_figures: {path}: no such file", file=sys.stderr)
-        return 1
-    try:
-        figures = BENCHES[arguments[0]](text, str(path))
-    except FigureError as error:
-        print(f"trim_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")
-    return 0
+    return postscript.main(argv, "trim_figures", BENCHES, "run.log", FigureError, whole=("code",))
 
 
 if __name__ == "__main__":
