@@ -79,7 +79,7 @@ T(k) is the `vin` at which `dk` rises through vdd/2, and LSB is (vrefp - vrefn)/
 
 ## Schematic sign-off
 
-`signoff/flash_adc.toml` has no layout yet, so every row runs on the schematic and stands in `signoff/pending`. The locked dnl and inl rows draw their 20 samples at tt. The configuration adds `dnl_extremes` and `inl_extremes`, the same figures and limits with 20 samples at each of ss_hot and ff_cold, because the stage's gain at the lowest tap and the ladder switch's resistance change there. The run was `taskset -c 0,1 signoff run signoff/flash_adc.toml -v -j 2 --out build/lead_flash1` on the views of commit cb2e3b4 with this block's sources added (the commit that brings them), and it took 6 min 52 s on two cores with the fault of the next step still to come; the plan's budget with the fault is 12 minutes.
+`signoff/flash_adc.toml` has no layout yet, so every row runs on the schematic and stands in `signoff/pending`. The locked dnl and inl rows draw their 20 samples at tt. The configuration adds `dnl_extremes` and `inl_extremes`, the same figures and limits with 20 samples at each of ss_hot and ff_cold, because the stage's gain at the lowest tap and the ladder switch's resistance change there. The run was `taskset -c 0,1 signoff run signoff/flash_adc.toml -v -j 2 --out build/lead_flash1` on the views that commit 60b80a6 builds (the run was made on its sources just before they were committed, and `aal size flash-adc` writes the same netlist and benches from both), and it took 6 min 52 s on two cores with the fault of the next step still to come; the plan's budget with the fault is 12 minutes.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
