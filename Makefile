@@ -42,11 +42,13 @@ trimmed: install $(TABLES)
 # the flash has no layout yet; its stage's targets come from its rows, written beside its views
 flash: install $(TABLES)
 	$(AAL) size flash-adc --spec specs/flash_adc.toml --tables build/
+	$(AAL) layout flash-adc
 
 rules: install
 	$(PYTHON) rules/guard_ring.py build/gds/ota5t.gds --cell ota5t
 	$(PYTHON) rules/guard_ring.py build/gds/slope_comparator.gds --cell slope_comparator
 	$(PYTHON) rules/guard_ring.py build/gds/trimmed_comparator.gds --cell trimmed_comparator
+	$(PYTHON) rules/guard_ring.py build/gds/flash_adc.gds --cell flash_adc
 
 signoff:
 	signoff run $(CONFIG)

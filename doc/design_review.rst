@@ -142,8 +142,8 @@ Each row is a failing case found in the plan or in the design, its severity, the
    * - The flash's lowest comparator sees a common mode of 0.3156 V, where at ss 125 C the stage's output stops near its tail, below a minimum inverter's trip point of 0.95 V: the plan's flash probe tripped threshold 1 23 mV early with no gain and drew 196 uA.
      - serious
      - ``aal size flash-adc`` measures four pull-up lengths and keeps one whose trip point lies inside the stage's output range at the lowest tap at every corner (0.42/0.5 um, 0.699 V at ss_hot inside 0.198 to 0.920 V).
-     - The sizer's inverter table; the supply, inl and bubbles rows of ``signoff run signoff/flash_adc.toml -v -j 2`` on the schematic (``doc/flash_adc.md``): at most 82.39 uA, every INL within 0.33 LSB at three corners, no bubble.
+     - The sizer's inverter table; the supply, inl and bubbles rows of ``signoff run signoff/flash_adc.toml -v -j 2`` on the extracted layout (``doc/flash_adc.md``): at most 82.39 uA, every INL within 0.25 LSB at three corners, no bubble, and no bubble at eight crossings.
    * - The whole flash costs about a minute a run to build from about 1500 kit transistors, which does not fit its 12 minutes with 20 samples and a fault (the flash probe, finding 27).
      - serious
      - Pair fingers of 20 um, each its own instance, and one shared reference for the fifteen tails: 757 kit instances. The thresholds bench ramps the input instead of a DC sweep that needs gmin stepping at every point.
-     - ``taskset -c 0,1 signoff run signoff/flash_adc.toml -v -j 2`` on the schematic with 60 samples: 6 min 52 s on two cores (``doc/flash_adc.md``).
+     - ``taskset -c 2,3 signoff run signoff/flash_adc.toml -v -j 2`` on the extracted layout with 60 samples and the fault: SIGNOFF PASS in 7 min 8 s on two cores (``doc/flash_adc.md``).

@@ -2,8 +2,8 @@
 
 Run from the project's root after 'make views':
     .venv/bin/python tools/layout_pictures.py [--gds build/gds] [--out doc/figures]
-It writes ota5t_layout.png, slope_comparator_layout.png and trimmed_comparator_layout.png with KLayout's layout
-view, every cell flattened into the picture, each drawing layer in a fixed colour.
+It writes ota5t_layout.png, slope_comparator_layout.png, trimmed_comparator_layout.png and flash_adc_layout.png with
+KLayout's layout view, every cell flattened into the picture, each drawing layer in a fixed colour.
 """
 
 import argparse
@@ -26,7 +26,8 @@ COLOURS = {
     (89, 44): (0x808080, True),    # capm
     (71, 20): (0xffa000, True),    # met4
 }
-PICTURES = {"ota5t": (1600, 900), "slope_comparator": (1400, 1400), "trimmed_comparator": (1600, 1000)}
+PICTURES = {"ota5t": (1600, 900), "slope_comparator": (1400, 1400), "trimmed_comparator": (1600, 1000),
+            "flash_adc": (2000, 400)}
 
 
 def picture(gds, png, size):

@@ -93,11 +93,12 @@ def size_textbook(arguments):
 
 def layout(arguments):
     blocks = {"ota5t": ("ota5t", "aal size ota5t"), "slope-comparator": ("slope_comparator", "aal size slope-comparator"),
-              "trimmed-comparator": ("trimmed_comparator", "aal size trimmed-comparator")}
+              "trimmed-comparator": ("trimmed_comparator", "aal size trimmed-comparator"),
+              "flash-adc": ("flash_adc", "aal size flash-adc")}
     if arguments.block not in blocks:
         raise UsageError(f"unknown block {arguments.block!r} (known: {', '.join(blocks)})")
     cell, command = blocks[arguments.block]
-    if arguments.stage and arguments.block == "ota5t":
+    if arguments.stage and arguments.block in ("ota5t", "flash-adc"):
         raise UsageError("--stage goes with the blocks that place the stage, slope-comparator and trimmed-comparator")
     source = Path(arguments.sizing or BUILD / cell / "sizing.json")
     try:
@@ -111,6 +112,13 @@ def layout(arguments):
         from .layout import ota5t as drawing
 
         drawing.write(sizing, target)
+    elif arguments.block == "flash-adc":
+        from .layout import flash_adc as drawing
+
+        try:
+            drawing.write(sizing, source.parent, target)
+        except (drawing.LayoutError, ValueError) as error:
+            raise UsageError(f"{source}: {error}") from None
     else:
         from .layout import rows
 

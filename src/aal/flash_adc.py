@@ -36,8 +36,8 @@ PROBE_UA = 1.0
 # the stage is sized at the lowest and the highest tap
 END_TAPS = (1, TAPS)
 DECISION_TAPS = (1, 8, 15)
-# the thresholds bench ramps the input at 10 uV per us in place of a DC sweep
-RAMP = {"start": 0.29, "stop": 0.56, "ms": 27.0, "step_us": 10.0}
+# the thresholds bench ramps the input at 10 uV per us in place of a DC sweep, a point each 0.2 mV
+RAMP = {"start": 0.29, "stop": 0.56, "ms": 27.0, "step_us": 20.0}
 # the decision bench's step starts 20 ns into the run and rises in 0.1 ns, and the run lasts 1 us after it
 STEP = {"delay_ns": 20.0, "edge_ns": 0.1, "after_ns": 1000.0, "max_ns": 1.0}
 SUPPLY_INPUTS = (0.30, 0.425, 0.55)

@@ -375,6 +375,11 @@ def vbar(canvas, metal, x, y0, y1, width):
 
 RES_PITCH = L.RES_WIDTH + L.RES_SPACE
 
+# res_high_po_0p35 takes rpm where res_xhigh_po_0p35 takes urpm, to the same rules
+RPM = (86, 20)
+RPM_ENCLOSURE = L.URPM_ENCLOSURE
+RPM_MIN = L.URPM_MIN
+
 
 def _whole(value, name):
     if isinstance(value, bool) or not isinstance(value, int):
@@ -404,6 +409,18 @@ def res_xhigh_po(canvas, x, y, segments, length, pitch=None):
 
     Each body is length nm of poly_rs between two heads. A head is 2.08 um of poly holding one 0.19 x 2 um licon
     that starts at the body's end, under li and met1 pads with a row of mcons."""
+    return _poly_resistor(canvas, x, y, segments, length, pitch, L.URPM, L.URPM_ENCLOSURE, L.URPM_MIN, False)
+
+
+def res_high_po(canvas, x, y, segments, length, pitch=None, dummies=True):
+    """segments bodies of res_high_po_0p35, drawn as res_xhigh_po is but under rpm, with a dummy stripe at each end.
+
+    A dummy is the poly of a segment without poly_rs or cuts, so it extracts as no device. The result adds the
+    centre of each join pad in order from the first body, where the taps of a ladder are taken."""
+    return _poly_resistor(canvas, x, y, segments, length, pitch, RPM, RPM_ENCLOSURE, RPM_MIN, dummies)
+
+
+def _poly_resistor(canvas, x, y, segments, length, pitch, marker, enclosure, minimum, dummies):
     if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
         raise ValueError(f"segments must be a positive whole number, not {segments!r}")
     _whole(length, "length")
@@ -439,22 +456,31 @@ def res_xhigh_po(canvas, x, y, segments, length, pitch=None):
         left, right = pads[index][side], pads[index + 1][side]
         canvas.rect(L.MET1, left[0], left[1], right[2], right[3])
 
-    # implants and markers
+    # dummy stripes
     x1 = x + (segments - 1) * pitch + width
+    left = x
+    if dummies:
+        left, x1 = x - pitch, x1 + pitch
+        canvas.rect(L.POLY, left, y - head, left + width, top + head)
+        canvas.rect(L.POLY, x1 - width, y - head, x1, top + head)
+
+    # implants and markers
     grow = L.RES_NPC_ENCLOSURE
-    canvas.rect(L.NPC, x - grow, y - head - grow, x1 + grow, top + head + grow)
+    canvas.rect(L.NPC, left - grow, y - head - grow, x1 + grow, top + head + grow)
     grow = L.RES_PSDM_ENCLOSURE
-    canvas.rect(L.PSDM, x - grow, y - head - grow, x1 + grow, top + head + grow)
-    grow = L.URPM_ENCLOSURE
-    extra = max(L.URPM_MIN - (x1 - x + 2 * grow), 0)
+    canvas.rect(L.PSDM, left - grow, y - head - grow, x1 + grow, top + head + grow)
+    grow = enclosure
+    extra = max(minimum - (x1 - left + 2 * grow), 0)
     widen = -(-extra // (2 * L.GRID)) * L.GRID
-    outline = canvas.rect(L.URPM, x - grow - widen, y - head - grow, x1 + grow + widen, top + head + grow)
+    outline = canvas.rect(marker, left - grow - widen, y - head - grow, x1 + grow + widen, top + head + grow)
 
     def centre(pad):
         return (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2
 
     end = pads[-1][1 if segments % 2 else 0]
-    return {"a": centre(pads[0][0]), "b": centre(end), "box": outline, "bodies": bodies}
+    joins = [((pads[k][0][0] + pads[k + 1][0][2]) // 2, centre(pads[k][1 if k % 2 == 0 else 0])[1])
+             for k in range(segments - 1)]
+    return {"a": centre(pads[0][0]), "b": centre(end), "box": outline, "bodies": bodies, "joins": joins}
 
 
 def _mcon_row(canvas, x, y0, y1):

@@ -1,13 +1,13 @@
 # aal-gmid-sizer
 
-aal-gmid-sizer sizes analog blocks on the SKY130 process with the gm/ID method. It characterises the kit's transistors in ngspice, sizes a circuit from the tables, writes the netlist and testbenches, checks its predictions against simulation, draws the layout with gdstk and hands the result to the sign-off command `signoff`. The first block is `ota5t`, the PMOS-input five-transistor stage of a single-slope ADC comparator. The second, `slope_comparator`, is that stage with a ramp buffer, a ramp generator and an inverter as the comparator of a single-slope ADC, with a Python counter model (`aal.counter`) that turns its trip times into the converter's figures. The third, `trimmed_comparator`, is the stage with a 5-bit sign-magnitude current trim of its offset and an inverter, set by a calibration at every enable. The fourth, `flash_adc`, is a 4-bit flash converter of a resistor ladder and fifteen comparators, each a stage sized for the flash and an inverter; it is built on the schematic, and its layout is not drawn yet.
+aal-gmid-sizer sizes analog blocks on the SKY130 process with the gm/ID method. It characterises the kit's transistors in ngspice, sizes a circuit from the tables, writes the netlist and testbenches, checks its predictions against simulation, draws the layout with gdstk and hands the result to the sign-off command `signoff`. The first block is `ota5t`, the PMOS-input five-transistor stage of a single-slope ADC comparator. The second, `slope_comparator`, is that stage with a ramp buffer, a ramp generator and an inverter as the comparator of a single-slope ADC, with a Python counter model (`aal.counter`) that turns its trip times into the converter's figures. The third, `trimmed_comparator`, is the stage with a 5-bit sign-magnitude current trim of its offset and an inverter, set by a calibration at every enable. The fourth, `flash_adc`, is a 4-bit flash converter of a resistor ladder and fifteen comparators, each a stage sized for the flash and an inverter.
 
 ## Getting started
 
     make
     make test
 
-`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/` (once; remove the folder to sweep again), sizes the stage from the tables, builds every netlist, bench and layout from source, runs the project's own guard-ring rule on every layout and then the whole sign-off of every block (`signoff run signoff/ota5t.toml`, `signoff run signoff/slope_comparator.toml` and `signoff run signoff/trimmed_comparator.toml` on their extracted layouts, and `signoff run signoff/flash_adc.toml` on its schematic until it is drawn). `make test` installs the same environment and runs pytest.
+`make` creates the virtual environment `.venv`, installs the package, characterises the kit's transistors into `build/tables/` (once; remove the folder to sweep again), sizes the stage from the tables, builds every netlist, bench and layout from source, runs the project's own guard-ring rule on every layout and then the whole sign-off of every block on its extracted layout (`signoff run signoff/ota5t.toml`, `signoff run signoff/slope_comparator.toml`, `signoff run signoff/trimmed_comparator.toml` and `signoff run signoff/flash_adc.toml`). `make test` installs the same environment and runs pytest.
 
 The command `aal` is installed in `.venv/bin`. Put that folder on the PATH to type the commands below as written:
 
@@ -31,7 +31,8 @@ The machine must provide Python 3.11, GNU make, ngspice 45, Magic, netgen, KLayo
 | `aal size trimmed-comparator` | sizes the trimmed comparator from `specs/trimmed_comparator.toml` (the stage through the same path as `aal size ota5t --spec`, then the trim's unit current from the stage's predicted gm1), prints the predicted step, range and supply at each corner of `signoff/trimmed_comparator.limits.toml`, and writes `build/trimmed_comparator/`: the netlist, the calibration, codes, drift, supply and power-down benches, the pin list and `sizing.json` |
 | `aal layout trimmed-comparator` | draws `build/gds/trimmed_comparator.gds` from `build/trimmed_comparator/sizing.json` in the same way, with the stage an instance of `build/gds/ota5t.gds` |
 | `aal size flash-adc` | sizes the flash converter from `specs/flash_adc.toml`: derives the stage's targets from the rows of `signoff/flash_adc.limits.toml` (threshold sigma, gain at the trip point, supply) into `build/flash_adc/flash_preamp.limits.toml`, sizes the stage from `specs/flash_preamp.toml` through the same search as `aal size ota5t --spec`, then the ladder and the inverter, prints the predicted threshold sigma, DNL and INL at three sigma, decision time, supply and reference current at each corner, and writes `build/flash_adc/` |
-| `make views` | sizes the stage from `specs/slope_preamp.toml` and draws its layout, then sizes and draws the slope comparator and the trimmed comparator, and sizes the flash converter |
+| `aal layout flash-adc` | draws `build/gds/flash_adc.gds` from the netlist beside `build/flash_adc/sizing.json`: one comparator cell placed fifteen times, the shared reference and the `res_high_po` ladder |
+| `make views` | sizes the stage from `specs/slope_preamp.toml` and draws its layout, then sizes and draws the slope comparator, the trimmed comparator and the flash converter |
 | `make rules` | the project's own guard-ring rule on every layout |
 | `make wiring` | extracts the stage's layout and rewrites `specs/ota5t_wiring.toml`, the wiring per pair finger that the sizer reads (CI never runs it) |
 | `.venv/bin/python -m aal.ramp_capacitance` | compares the ramp capacitance of the slope comparator's extracted netlist (the sign-off's, or `--netlist FILE`) with the kit's hand calculation and the sizer's value, and fails on a missing, extra or swapped MIM unit |
