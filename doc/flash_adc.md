@@ -87,7 +87,7 @@ The ladder is sixteen `res_high_po_0p35` bodies of l = 5.32 um at a 2 um pitch w
 
 ## Sign-off
 
-`signoff/flash_adc.toml` runs DRC, LVS with device sizes, extraction and every row on the extracted layout at tt, ss_hot and ff_cold, and the planted fault `ladder_tap_swap`. The locked dnl and inl rows draw their 20 samples at tt. The configuration adds `dnl_extremes` and `inl_extremes`, the same figures and limits with 20 samples at each of ss_hot and ff_cold, because the stage's gain at the lowest tap and the ladder switch's resistance change there. The run was `taskset -c 2,3 signoff run signoff/flash_adc.toml -v -j 2 --out build/lead_flash_x2` on the views of the commit that brings the layout, and it ended in SIGNOFF PASS after 7 min 8 s of wall time on two cores (the spec check 313 s, the fault 114 s), inside the plan's 12 minutes. The schematic column is the run `signoff run signoff/flash_adc.toml -v -j 2 --out build/lead_flash1` of commit 60b80a6 (6 min 52 s on two cores, its thresholds bench with a point each 0.1 mV). Extraction renumbers the devices, so a sample's mismatch draw differs between the two netlists.
+`signoff/flash_adc.toml` runs DRC, LVS with device sizes, extraction and every row on the extracted layout at tt, ss_hot and ff_cold, and the planted fault `ladder_tap_swap`. The locked dnl and inl rows draw their 20 samples at tt. The configuration adds `dnl_extremes` and `inl_extremes`, the same figures and limits with 20 samples at each of ss_hot and ff_cold, because the stage's gain at the lowest tap and the ladder switch's resistance change there. The run was `taskset -c 2,3 signoff run signoff/flash_adc.toml -v -j 2 --out build/lead_flash_x2` on the views of commit e929e48, which brings the layout, and it ended in SIGNOFF PASS after 7 min 8 s of wall time on two cores (the spec check 313 s, the fault 114 s), inside the plan's 12 minutes. The schematic column is the run `signoff run signoff/flash_adc.toml -v -j 2 --out build/lead_flash1` of commit 60b80a6 (6 min 52 s on two cores, its thresholds bench with a point each 0.1 mV). Extraction renumbers the devices, so a sample's mismatch draw differs between the two netlists.
 
 | Row | Limit | tt | ss_hot | ff_cold | Worst on the schematic |
 |---|---|---|---|---|---|
