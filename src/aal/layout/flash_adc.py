@@ -11,7 +11,7 @@ import gdstk
 from .. import flash_adc as block
 from .primitives import Canvas, PAD, nanometres, res_high_po, stack, vbar
 from .rows import Part, Row, RowError, build
-from .stage_cell import CHANNEL_GAP, CHANNEL_PITCH, STUB, LayoutError, Placed, channel_tracks
+from .stage_cell import CHANNEL_GAP, CHANNEL_PITCH, STUB, LayoutError, Placed, channel_tracks, device
 
 PORTS = list(block.PORTS)
 CELL_PORTS = ["vdd", "vss", "inp", "inn", "ibias", "en_b", "d"]
@@ -23,21 +23,8 @@ LADDER_CLEARANCE = 1200     # a tap's stub to another net's stub from a cell
 LADDER_TRIES = 400
 TOP_CHANNEL = ["en_b", "ibias", "vin", "en", "vss", "vdd"]
 
-LINE = re.compile(r"x(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (?:w=(\S+) )?l=(\S+)(?: .*)?")
 FINGER = re.compile(r"(m\d+)_(\d+)")
-KINDS = {model: kind for kind, model in block.FET.items()}
 
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    w: int
-    l: int
 
 
 @dataclass
@@ -59,24 +46,11 @@ def subckt_lines(netlist, name):
     return found[1].split(), [line for line in lines if line and not line.startswith("*")]
 
 
-def _device(line):
-    match = LINE.fullmatch(line)
-    if match is None or match[7] is None:
-        raise LayoutError(f"the layout draws no device of the line {line!r}")
-    name, drain, gate, source, bulk, model, w, l = match.groups()
-    if model not in KINDS:
-        raise LayoutError(f"device {name}: the layout draws no {model}")
-    try:
-        return Device(name, KINDS[model], drain, gate, source, bulk, nanometres(float(w)), nanometres(float(l)))
-    except ValueError as error:
-        raise LayoutError(f"device {name}: {error}") from None
-
-
 def comparator_devices(netlist):
     ports, lines = subckt_lines(netlist, block.COMPARATOR)
     if ports != CELL_PORTS:
         raise LayoutError(f"the comparator's ports {' '.join(ports)} are not {' '.join(CELL_PORTS)}")
-    return [_device(line) for line in lines]
+    return [device(line, block.FET) for line in lines]
 
 
 def top_devices(netlist):
@@ -97,7 +71,7 @@ def top_devices(netlist):
             except ValueError as error:
                 raise LayoutError(f"segment {words[0]}: {error}") from None
         else:
-            devices.append(_device(line))
+            devices.append(device(line, block.FET))
     return devices, segments, comparators
 
 

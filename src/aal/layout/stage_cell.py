@@ -2,13 +2,14 @@
 leave it, the channel of met4 tracks under it, and the block's library around it."""
 
 import pathlib
+import re
 from dataclasses import dataclass, field
 
 import gdstk
 
 from . import layers as L
 from . import ota5t as stage_layout
-from .primitives import Box, hbar, stack, vbar
+from .primitives import Box, hbar, nanometres, stack, vbar
 
 CHANNEL_GAP = 1500      # stage to the first channel track, and last track to the lower row
 CHANNEL_PITCH = 1000
@@ -26,6 +27,37 @@ class Placed:
     cell: object
     offset: tuple
     exits: dict            # net: (x, y) in the block's coordinates
+
+
+# a transistor line as the blocks' sizers write it: name, drain, gate, source, bulk, model, w, l and maybe more
+DEVICE_LINE = re.compile(r"x(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (?:w=(\S+) )?l=(\S+)(?: .*)?")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: int
+    l: int
+
+
+def device(line, models):
+    """The transistor of a netlist line; models maps each kind ("p", "n") to the kit's model name."""
+    kinds = {model: kind for kind, model in models.items()}
+    match = DEVICE_LINE.fullmatch(line)
+    if match is None or match[7] is None:
+        raise LayoutError(f"the layout draws no device of the line {line!r}")
+    name, drain, gate, source, bulk, model, w, l = match.groups()
+    if model not in kinds:
+        raise LayoutError(f"device {name}: the layout draws no {model}")
+    try:
+        return Device(name, kinds[model], drain, gate, source, bulk, nanometres(float(w)), nanometres(float(l)))
+    except ValueError as error:
+        raise LayoutError(f"device {name}: {error}") from None
 
 
 @dataclass

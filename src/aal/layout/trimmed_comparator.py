@@ -11,7 +11,7 @@ from . import ota5t as stage_layout
 from . import stage_cell
 from .primitives import Canvas, nanometres, vbar
 from .rows import Part, Row, RowError, build
-from .stage_cell import STUB, LayoutError, Placed, channel_tracks, check_stage, open_channel, stage_drops
+from .stage_cell import STUB, LayoutError, Placed, channel_tracks, check_stage, device, open_channel, stage_drops
 
 PORTS = list(block.PORTS)
 INNER_NETS = ["out", "mir", "tsum"]
@@ -23,22 +23,9 @@ CLEARANCE = 1200        # a cell's stub to a drop from the stage
 UNITS_CELL = "trimmed_units"
 LOGIC_CELL = "trimmed_logic"
 
-LINE = re.compile(r"x(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)")
 SWITCH = re.compile(r"msw(\d+)_(\d+)")
 STACK = re.compile(r"mu(\d+)_(\d+)_(\d+)")
-KINDS = {model: kind for kind, model in block.FET.items()}
 
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    w: int
-    l: int
 
 
 @dataclass
@@ -103,19 +90,6 @@ def flipped(slots, row, column):
 
 # the devices as the sizer writes them
 
-def _device(line):
-    match = LINE.fullmatch(line)
-    if match is None:
-        raise LayoutError(f"the layout draws no device of the line {line!r}")
-    name, drain, gate, source, bulk, model, w, l = match.groups()
-    if model not in KINDS:
-        raise LayoutError(f"device {name}: the layout draws no {model}")
-    try:
-        return Device(name, KINDS[model], drain, gate, source, bulk, nanometres(float(w)), nanometres(float(l)))
-    except ValueError as error:
-        raise LayoutError(f"device {name}: {error}") from None
-
-
 def block_devices(record):
     """The stage's nets and the block's own devices, from the lines that aal size trimmed-comparator writes."""
     if not isinstance(record, dict) or record.get("cell") != block.CELL:
@@ -140,7 +114,7 @@ def block_devices(record):
         if words[-1] == block.STAGE_CELL:
             stages.append(words[1:-1])
         else:
-            devices.append(_device(line))
+            devices.append(device(line, block.FET))
     if stages != [STAGE_PORTS]:
         raise LayoutError(f"the layout places one stage with its ports {' '.join(STAGE_PORTS)} on the nets of the same "
                           f"names, not {stages}")
