@@ -27,7 +27,7 @@ The comparator's common mode equals its threshold, down to 0.3156 V at the lowes
 | 1 | 0.651 / 0.651 / 0.638 | 0.48 |
 | 2 | 0.624 / 0.611 / 0.619 | 0.74 |
 
-The stage's output range at the lowest tap, with `vin` half an LSB either side, is 0.198 to 0.920 V at ss_hot.
+The stage's output range at the lowest tap, with `vin` half an LSB either side, is 0.198 to 0.920 V at ss_hot. The table and every predicted figure below are the report of `aal size flash-adc` on commit 60b80a6.
 
 ## Pins
 
@@ -83,7 +83,7 @@ T(k) is the `vin` at which `dk` rises through vdd/2, and LSB is (vrefp - vrefn)/
 
 ![Layout of the flash converter: fifteen comparators in a row, the ladder under comparator 8](figures/flash_adc_layout.png)
 
-The ladder is sixteen `res_high_po_0p35` bodies of l = 5.32 um at a 2 um pitch with a dummy stripe at each end, centred under comparator 8, and it is drawn by a `res_high_po` primitive beside the `res_xhigh_po` one of the slope comparator. The whole block is 1134 by 92.5 um. The ladder is kept compact for matching, so the taps to the outer comparators run up to about 0.5 mm on met4; their extracted capacitance is 45 to 121 fF. LVS compares 757 devices and 22 ports, and every MOS gate lies in a guard ring of its own type (`make rules`, 801 gates).
+The ladder is sixteen `res_high_po_0p35` bodies of l = 5.32 um at a 2 um pitch with a dummy stripe at each end, centred under comparator 8, and it is drawn by a `res_high_po` primitive beside the `res_xhigh_po` one of the slope comparator. The whole block is 1134 by 92.5 um. The ladder is kept compact for matching, so the taps to the outer comparators run up to about 0.5 mm on met4; their capacitance in the extraction of the sign-off run `build/lead_flash_x2` (commit e929e48) is 45 to 121 fF, and the whole block's wiring 6209 fF. LVS compares 757 devices and 22 ports, and every MOS gate lies in a guard ring of its own type (`make rules`, 801 gates).
 
 ## Sign-off
 
@@ -110,7 +110,7 @@ Both figures are drawn by `.venv/bin/python tools/flash_plots.py --run build/lea
 
 ### Taps and decision time
 
-The decision time grows from 263.1 to 342.3 ns at tt with extraction (277.5 to 359.2 ns at ss_hot), which leaves 41 ns under the 400 ns row at ss_hot. The taps carry 45 to 121 fF of extracted wiring, up to about 0.5 mm of met4 to the outer comparators, and each stage output about 44 fF (mostly coupling to the tail and mir tracks along the pair row) against the 20 fF the sizer assumed. The falling steps, which set the figure, start from the far end of the range with the tap held by the ladder's own resistance, so both the tap's wiring and the output's slow the decision. Which of the two dominates was not separated by a run. The decision stretch row stays missed.
+The decision time grows from 263.1 to 342.3 ns at tt with extraction (277.5 to 359.2 ns at ss_hot), which leaves 41 ns under the 400 ns row at ss_hot. In that extraction the taps carry 45 to 121 fF of wiring, up to about 0.5 mm of met4 to the outer comparators, and each stage output about 44 fF (mostly coupling to the tail and mir tracks along the pair row) against the 20 fF the sizer assumed. The falling steps, which set the figure, start from the far end of the range with the tap held by the ladder's own resistance, so both the tap's wiring and the output's slow the decision. Which of the two dominates was not separated by a run. The decision stretch row stays missed.
 
 ## Crossings
 

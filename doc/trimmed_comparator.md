@@ -10,7 +10,7 @@ The trim is a 5-bit binary-weighted PMOS current DAC. Bit k has 2^k units, and e
 
 The inverter has a weak long pull-up (0.42/1 um) and a 0.42/0.15 um pull-down, so its trip point lies inside the stage's output range at ss_hot and it does not conduct once the comparator has decided.
 
-The unit current is the wanted step times the stage's predicted gm1 at tt (0.21 mV and 176.8 uS give 37.1 nA). The tables hold 5 um fingers, and a narrow pfet carries up to three times their current per um, so the tables only bound the unit's width (1.05 um). The sizer then measures units of every width from 0.42 um up to that bound in one ngspice run, mirrored from the stage's reference diode and its enable switch with `tsum` at 0.9 V, and keeps the closest. The unit current at every corner is measured the same way, and the predicted step is that current over gm1.
+The unit current is the wanted step times the stage's predicted gm1 at tt (0.21 mV and 176.8 uS give 37.1 nA). The tables hold 5 um fingers, and a narrow pfet carries up to three times their current per um, so the tables only bound the unit's width (1.05 um). The sizer then measures units of every width from 0.42 um up to that bound in one ngspice run, mirrored from the stage's reference diode and its enable switch with `tsum` at 0.9 V, and keeps the closest. The unit current at every corner is measured the same way, and the predicted step is that current over gm1. The table is the report of `aal size trimmed-comparator` on commit 0b404be.
 
 | Corner | Unit (nA) | gm1 (uS) | Step (mV) | Range, each side (mV) | Supply at full code (uA) |
 |---|---|---|---|---|---|
@@ -64,9 +64,9 @@ The 31 units form a common-centroid array of 11 rows of three places. Place p of
 
     4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4
 
-The sequence is a palindrome about the single t0 unit, and it is folded row by row with one dummy place at each end, so every bit's centroid lies at the array's centre in both directions and a linear gradient shifts no bit against another. Each unit is one diffusion island of its six stack fingers and its switch finger, with the inner nodes left uncontacted, and neighbouring units share their `vdd` or `tsum` strip. Every row carries a dummy finger at each end and sits in its own n-well guard ring. On the drawn fingers, the centroid of t0 lies 0.645 um and that of t4 0.081 um from the array's centre, against a unit pitch of about 26.7 um. The steering devices, the six bit inverters and the output inverter form a cell of single-finger islands placed next to the drops of `mir` and `out`. Every MOS gate lies inside a guard ring of its own type (`make rules`, 737 gates).
+The sequence is a palindrome about the single t0 unit, and it is folded row by row with one dummy place at each end, so every bit's centroid lies at the array's centre in both directions and a linear gradient shifts no bit against another. Each unit is one diffusion island of its six stack fingers and its switch finger, with the inner nodes left uncontacted, and neighbouring units share their `vdd` or `tsum` strip. Every row carries a dummy finger at each end and sits in its own n-well guard ring. On the fingers that `aal layout trimmed-comparator` draws from the sizing of commit 0b404be, the centroid of t0 lies 0.645 um and that of t4 0.081 um from the array's centre, against a unit pitch of about 26.7 um. The steering devices, the six bit inverters and the output inverter form a cell of single-finger islands placed next to the drops of `mir` and `out`. Every MOS gate lies inside a guard ring of its own type (`make rules`, 737 gates).
 
-The ports and the inner nets `out`, `mir` and `tsum` are labelled on met4 in the top cell. LVS compares 683 devices and 13 ports. The extraction adds 56.7 fF to `out` and 56.9 fF to `mir`, against 39.4 and 46.5 fF on the stage extracted alone, and 349.6 fF to `ibias` and 171.9 fF to `tsum`, from the met2 tracks of the array's rows.
+The ports and the inner nets `out`, `mir` and `tsum` are labelled on met4 in the top cell. LVS compares 683 devices and 13 ports. In an extraction by `signoff run signoff/trimmed_comparator.toml --only drc,lvs,pex` (`build/helper_trim_drc`), made before the unit switches moved to the `tsum` side in commit 0b404be and not repeated after, the wiring adds 56.7 fF to `out` and 56.9 fF to `mir`, against 39.4 and 46.5 fF on the stage extracted alone, and 349.6 fF to `ibias` and 171.9 fF to `tsum`, from the met2 tracks of the array's rows.
 
 ## Sign-off
 
@@ -141,7 +141,7 @@ The phase margin of this loop is not the stage's phase-margin row (73.7 degrees 
 
 ### The extracted wiring at ss_hot
 
-The trim adds wiring to `out` and `mir` (56.7 and 56.9 fF against 39.4 and 46.5 fF on the stage alone) and its steering devices' drains. The runs were `.venv/bin/python tools/trimmed_study.py cost --corners ss_hot` with and without `--extracted` on the views of commit 0b404be.
+The trim adds wiring to `out` and `mir` (56.7 and 56.9 fF against 39.4 and 46.5 fF on the stage alone, in the extraction above) and its steering devices' drains. The runs were `.venv/bin/python tools/trimmed_study.py cost --corners ss_hot` with and without `--extracted` on the views of commit 0b404be.
 
 | Code | UGF, schematic (MHz) | UGF, extracted (MHz) | Phase margin, schematic (deg) | Phase margin, extracted (deg) |
 |---|---|---|---|---|
