@@ -64,6 +64,18 @@ def test_unequal_steps_in_both_orders_give_the_same_maximum_and_minimum():
         assert figures["step_min_mv"] == pytest.approx(0.11)
 
 
+def test_each_carry_is_printed_in_the_direction_of_the_code_in_both_orders():
+    for up, down in ((0.31, 0.24), (0.24, 0.31)):
+        steps = {pair: 0.2 for pair in trim_figures.CARRIES} | {(15, 16): up, (-16, -15): down, (7, 8): 0.17}
+        figures = trim_figures.calibration(calibration_log(steps=steps))
+        assert figures["carry_p16_mv"] == pytest.approx(up)
+        assert figures["carry_m16_mv"] == pytest.approx(down)
+        assert figures["carry_p8_mv"] == pytest.approx(0.17)
+        assert figures["step_max_mv"] == pytest.approx(0.31)
+    assert sorted(name for name in figures if name.startswith("carry_")) == sorted(
+        f"carry_{sign}{code}_mv" for sign in "mp" for code in (1, 2, 4, 8, 16))
+
+
 def test_a_step_against_the_code_is_negative():
     steps = {pair: 0.2 for pair in trim_figures.CARRIES} | {(7, 8): -0.05}
     assert trim_figures.calibration(calibration_log(steps=steps))["step_min_mv"] == pytest.approx(-0.05)

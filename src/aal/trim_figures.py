@@ -67,6 +67,12 @@ def carry_steps(thresholds):
     return [thresholds[high] - thresholds[low] for low, high in CARRIES]
 
 
+def carry_name(pair):
+    """A carry by the code on its far side from zero: p16 for 15 to 16, m16 for -15 to -16."""
+    low, high = pair
+    return code_name(high if high > 0 else low)
+
+
 def calibration(text, where="run.log"):
     names = (["untrimmed_mv", "final_mv", "decision_s"] + [f"decision_{bit}" for bit in BITS]
              + [f"th_{code_name(code)}_mv" for code in sorted({code for pair in CARRIES for code in pair})])
@@ -77,7 +83,8 @@ def calibration(text, where="run.log"):
                           f"{values['untrimmed_mv']:.6f} mV before them; the mismatch draw did not survive reset")
     steps = carry_steps(thresholds)
     return {"residual_mv": values["final_mv"], "code": searched_code(values), "untrimmed_mv": values["untrimmed_mv"],
-            "step_max_mv": max(steps), "step_min_mv": min(steps)}
+            "step_max_mv": max(steps), "step_min_mv": min(steps)} | {
+            f"carry_{carry_name(pair)}_mv": step for pair, step in zip(CARRIES, steps)}
 
 
 def codes(text, where="run.log"):
