@@ -192,11 +192,51 @@ def test_the_step_check_fails_without_numbers(predicted, simulated):
         trimmed_comparator.check_step(predicted, simulated)
 
 
+# the unit's width
+
+class Lengths:
+    def __init__(self, lengths):
+        self.lengths = lengths
+
+
+@pytest.mark.parametrize("unit_l, lengths, expected", [
+    (8.0, [0.5, 1.0, 2.0, 4.0], (4.0, 8)), (4.0, [1.0, 2.0, 4.0], (4.0, 4)), (3.0, [1.0, 2.0, 4.0], (1.0, 12))])
+def test_the_tables_see_the_stack_at_a_characterised_length(unit_l, lengths, expected):
+    assert trimmed_comparator.table_stack(Lengths(lengths), {"unit_l": unit_l, "unit_stack": 4}) == expected
+
+
+def test_a_unit_length_of_no_characterised_multiple_is_refused():
+    with pytest.raises(trimmed_comparator.TrimError, match="trim.unit_l: 2.5 um is no whole multiple"):
+        trimmed_comparator.table_stack(Lengths([1.0, 2.0, 4.0]), {"unit_l": 2.5, "unit_stack": 4})
+
+
+def width_spec():
+    return {"source": "specs/trimmed_comparator.toml", "trim": {"unit_stack": 4, "unit_l": 8.0}}
+
+
+@pytest.mark.parametrize("least, most, words", [
+    (31.4e-9, 40e-9, None), (31.6e-9, 40e-9, "more than the 30.0 nA wanted; use a longer stack"),
+    (20e-9, 28.6e-9, None), (20e-9, 28.4e-9, "less than the 30.0 nA wanted; use a shorter stack")])
+def test_a_unit_current_just_past_five_percent_is_refused(least, most, words):
+    widths = [0.42, 0.5, 0.6]
+    currents = [least, (least + most) / 2, most]
+    if words:
+        with pytest.raises(trimmed_comparator.TrimError, match=words):
+            trimmed_comparator.pick_width(width_spec(), widths, currents, 30e-9)
+    else:
+        assert trimmed_comparator.pick_width(width_spec(), widths, currents, 30e-9) in widths
+
+
+def test_the_width_closest_to_the_wanted_current_is_kept_whichever_side_it_lies():
+    for currents, expected in (([25e-9, 29.5e-9, 31e-9], 0.5), ([25e-9, 28.5e-9, 30.2e-9], 0.6)):
+        assert trimmed_comparator.pick_width(width_spec(), [0.42, 0.5, 0.6], currents, 30e-9) == expected
+
+
 # the specification
 
 @pytest.mark.parametrize("old, new, words", [
     ("bits = 5", "bits = 6", "trim.bits: the block has the pins t0 to t4"),
-    ("step_mv = 0.21", 'step_mv = "small"', "trim.step_mv"),
+    ("step_mv = 0.19", 'step_mv = "small"', "trim.step_mv"),
     ("switch_l = 1.0", "switch_l = 0.1", "trim.switch_l: 0.1 um is below the kit's least 0.15 um"),
     ('limits = "../signoff/trimmed_comparator.limits.toml"', 'limits = "../signoff/nokit.limits.toml"', "limits: no such file"),
 ])
@@ -250,10 +290,13 @@ def test_every_unit_has_its_own_long_switch_and_no_instance_takes_m(sized):
     netlist = (sized / "trimmed_comparator.spice").read_text()
     assert not re.search(r"\sm\s*=", netlist)
     record = json.loads((sized / "sizing.json").read_text())
-    switches = re.findall(r"^xmsw(\d)_\d+ tsum t(\d)_b u\d_\d+_5 vdd \S+ w=0.42 l=1$", netlist, re.M)
+    trim = record["trim"]
+    last = trim["unit_stack"] - 1
+    switches = re.findall(rf"^xmsw(\d)_\d+ tsum t(\d)_b u\d_\d+_{last} vdd \S+ w={trim['unit_w_um']:g} l=1$", netlist, re.M)
     assert len(switches) == 31 and all(bit == gate for bit, gate in switches)
-    units = re.findall(r"^xmu\d_\d+_\d+ \S+ ibias ", netlist, re.M)
-    assert len(units) == 31 * record["trim"]["unit_stack"]
+    units = re.findall(rf"^xmu\d_\d+_\d+ \S+ ibias \S+ vdd \S+ w={trim['unit_w_um']:g} l={trim['unit_l_um']:g}$",
+                       netlist, re.M)
+    assert len(units) == 31 * trim["unit_stack"]
     assert re.search(r"^xmtp trip out vdd vdd \S+ w=0.42 l=1$", netlist, re.M)
 
 

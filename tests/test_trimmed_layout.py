@@ -25,8 +25,8 @@ def record():
     trim = spec["trim"]
     sizes = stage.read_sizes(ROOT / "specs" / "ota5t_first_cut.toml")
     return {"cell": "trimmed_comparator", "ports": list(trimmed_comparator.PORTS), "stage": stage.sizing_record(sizes),
-            "trim": {"unit_w_um": 0.42, "unit_l_um": trim["unit_l"], "unit_stack": trim["unit_stack"]}
-            | {key: trim[key] for key in ("switch_w", "switch_l", "steer_w", "steer_l", "tsum_v")},
+            "trim": {"unit_w_um": 0.72, "unit_l_um": trim["unit_l"], "unit_stack": trim["unit_stack"], "switch_w": 0.72}
+            | {key: trim[key] for key in ("switch_l", "steer_w", "steer_l", "tsum_v")},
             "inverter": spec["inverter"]}
 
 
@@ -128,7 +128,7 @@ def test_switch_and_stack_share_a_diffusion_with_their_own_lengths_and_no_inner_
     first = island.tags.index("4_0")
     unit = range(first, first + record["trim"]["unit_stack"] + 1)
     lengths = sorted(island.gate_span(index)[1] - island.gate_span(index)[0] for index in unit)
-    assert lengths == [1000] + [4000] * record["trim"]["unit_stack"]
+    assert lengths == [1000] + [round(record["trim"]["unit_l_um"] * 1000)] * record["trim"]["unit_stack"]
     inner = [island.strips[index] for index in range(first + 1, first + record["trim"]["unit_stack"] + 1)]
     assert inner == [None] * record["trim"]["unit_stack"]
 

@@ -39,7 +39,7 @@ SCHEMA = {
     "limits": str,
     "stage": str,
     "vinn": float,
-    "trim": {"bits": int, "step_mv": float, "unit_l": float, "unit_stack": int, "switch_w": float, "switch_l": float,
+    "trim": {"bits": int, "step_mv": float, "unit_l": float, "unit_stack": int, "switch_l": float,
              "steer_w": float, "steer_l": float, "tsum_v": float},
     "inverter": {"pullup_w": float, "pullup_l": float, "pulldown_w": float, "pulldown_l": float},
 }
@@ -55,7 +55,7 @@ def read_spec(path):
     trim = spec["trim"]
     if trim["bits"] != 5:
         raise TrimError(f"{path}: trim.bits: the block has the pins t0 to t4, so 5 bits, not {trim['bits']}")
-    for key in ("unit_l", "switch_w", "switch_l", "steer_w", "steer_l"):
+    for key in ("unit_l", "switch_l", "steer_w", "steer_l"):
         least = ota5t.MINIMUM["l" if key.endswith("_l") else "w"]
         if trim[key] < least - 1e-9:
             raise TrimError(f"{path}: trim.{key}: {trim[key]:g} um is below the kit's least {least:g} um")
@@ -103,6 +103,18 @@ def stack_current(table, unit, stack, temperature, vsg, vsd):
     return math.sqrt(low * high)
 
 
+def table_stack(table, trim):
+    """The unit's stack as the tables see it: at the longest characterised length that divides the unit's length,
+    with as many more devices in series, since a stack of equal devices with one gate carries about what one device
+    of their summed length carries."""
+    for length in sorted(table.lengths, reverse=True):
+        ratio = trim["unit_l"] / length
+        if abs(ratio - round(ratio)) < 1e-6:
+            return float(length), trim["unit_stack"] * round(ratio)
+    raise TrimError(f"trim.unit_l: {trim['unit_l']:g} um is no whole multiple of a characterised length "
+                    f"({', '.join(f'{length:g}' for length in sorted(table.lengths))} um)")
+
+
 def unit_vsg(point, corner):
     """The units' VSG: their sources sit on vdd and their gates on the stage's ibias node."""
     return corner["vdd"] - point["nodes"]["ibias"]
@@ -119,7 +131,7 @@ def unit_deck(stage_spec, trim, corner, widths):
         nodes = ["vdd"] + [f"u{position}_{index}" for index in range(trim["unit_stack"])]
         lines += [f"xmu{position}_{index} {nodes[index + 1]} ibias {nodes[index]} vdd {FET['p']} w={width:g} l={trim['unit_l']:g}"
                   for index in range(trim["unit_stack"])]
-        lines.append(f"xmsw{position} d{position} 0 {nodes[-1]} vdd {FET['p']} w={trim['switch_w']:g} l={trim['switch_l']:g}")
+        lines.append(f"xmsw{position} d{position} 0 {nodes[-1]} vdd {FET['p']} w={width:g} l={trim['switch_l']:g}")
         lines.append(f"vd{position} d{position} 0 {trim['tsum_v']:g}")
     lines += [".control", "op"] + [f"print i(vd{position})" for position in range(len(widths))] + [".endc", ".end", ""]
     return "\n".join(lines)
@@ -142,6 +154,21 @@ def measure_units(stage_spec, trim, corner, widths, folder):
     return currents
 
 
+def pick_width(spec, widths, currents, wanted):
+    """The width whose measured unit current lies closest to the wanted one, refused beyond UNIT_TOLERANCE."""
+    trim = spec["trim"]
+    if currents[0] > wanted * (1 + UNIT_TOLERANCE):
+        raise TrimError(f"{spec['source']}: trim.unit_stack: a stack of {trim['unit_stack']} devices of "
+                        f"{widths[0]:g}/{trim['unit_l']:g} um carries {currents[0] * 1e9:.1f} nA, more than the "
+                        f"{wanted * 1e9:.1f} nA wanted; use a longer stack")
+    width, carried = min(zip(widths, currents), key=lambda pair: abs(pair[1] - wanted))
+    if carried < wanted * (1 - UNIT_TOLERANCE):
+        raise TrimError(f"{spec['source']}: trim.unit_stack: a stack of {trim['unit_stack']} devices of "
+                        f"{widths[-1]:g}/{trim['unit_l']:g} um, the widest that the tables allow, carries "
+                        f"{currents[-1] * 1e9:.1f} nA, less than the {wanted * 1e9:.1f} nA wanted; use a shorter stack")
+    return width
+
+
 def size_trim(spec, stage_spec, kit, stage_devices, folder):
     """Unit width for the wanted step at tt from the stage's predicted gm1, then step, range and supply at every corner."""
     trim = spec["trim"]
@@ -150,20 +177,16 @@ def size_trim(spec, stage_spec, kit, stage_devices, folder):
     gm1 = points["tt"]["devices"]["m1"]["gm"]
     wanted = trim["step_mv"] * 1e-3 * gm1
     table = kit.tables[UNIT_KIND, tt["process"]]
-    per_um = stack_current(table, sizing.Device(UNIT_KIND, 1.0, trim["unit_l"]), trim["unit_stack"], tt["temp"],
-                           unit_vsg(points["tt"], tt), tt["vdd"] - trim["tsum_v"])
+    length, stack = table_stack(table, trim)
+    per_um = stack_current(table, sizing.Device(UNIT_KIND, 1.0, length), stack, tt["temp"], unit_vsg(points["tt"], tt),
+                           tt["vdd"] - trim["tsum_v"])
     from_tables = wanted / per_um
 
     # the tables' width bounds the search from above, because a narrower pfet carries more per um
     top = max(ota5t.MINIMUM["w"], round(math.ceil(from_tables / GRID_UM) * GRID_UM, 3))
     widths = [round(ota5t.MINIMUM["w"] + GRID_UM * step, 3)
               for step in range(int(round((top - ota5t.MINIMUM["w"]) / GRID_UM)) + 1)]
-    currents = measure_units(stage_spec, trim, tt, widths, folder)
-    if currents[0] > wanted * (1 + UNIT_TOLERANCE):
-        raise TrimError(f"{spec['source']}: trim.unit_stack: a stack of {trim['unit_stack']} devices of "
-                        f"{ota5t.MINIMUM['w']:g}/{trim['unit_l']:g} um carries {currents[0] * 1e9:.1f} nA, more than the "
-                        f"{wanted * 1e9:.1f} nA wanted; use a longer stack")
-    width = min(zip(widths, currents), key=lambda pair: abs(pair[1] - wanted))[0]
+    width = pick_width(spec, widths, measure_units(stage_spec, trim, tt, widths, folder), wanted)
     full = 2 ** trim["bits"] - 1
 
     def at(corner):
@@ -178,7 +201,8 @@ def size_trim(spec, stage_spec, kit, stage_devices, folder):
         corners[corner["name"]] = {"unit_na": here * 1e9, "gm1_us": point["devices"]["m1"]["gm"] * 1e6, "step_mv": step,
                                    "range_mv": full * step,
                                    "supply_ua": (point["itail"] + point["iref"] + full * here) * 1e6}
-    design = {"unit_w_um": width, "unit_l_um": trim["unit_l"], "unit_stack": trim["unit_stack"], "unit_na": wanted * 1e9,
+    design = {"unit_w_um": width, "unit_l_um": trim["unit_l"], "unit_stack": trim["unit_stack"], "switch_w": width,
+              "unit_na": wanted * 1e9,
               "gm1_us": gm1 * 1e6, "table_w_um": round(from_tables, 4)}
     return design, corners
 
@@ -216,7 +240,7 @@ def trim_groups(spec, design):
             nodes = ["vdd"] + [f"u{name}_{index}" for index in range(trim["unit_stack"])]
             bits += [fet_line(f"mu{name}_{index}", "p", nodes[index + 1], "ibias", nodes[index], "vdd",
                               design["unit_w_um"], design["unit_l_um"]) for index in range(trim["unit_stack"])]
-            bits.append(fet_line(f"msw{name}", "p", "tsum", f"t{bit}_b", nodes[-1], "vdd", trim["switch_w"], trim["switch_l"]))
+            bits.append(fet_line(f"msw{name}", "p", "tsum", f"t{bit}_b", nodes[-1], "vdd", design["switch_w"], trim["switch_l"]))
     groups["current units, a switch on the tsum side of each"] = bits
     groups["sign: low steers into mir, high into out"] = [
         fet_line("mstm", "p", "mir", "ts", "tsum", "vdd", trim["steer_w"], trim["steer_l"]),
@@ -288,7 +312,7 @@ def size(spec_path, tables_folder, out):
     print(report(spec, stage_spec, chosen, design, corners))
     record = {"generator": "aal size trimmed-comparator", "spec": spec["source"], "cell": CELL, "ports": list(PORTS),
               "stage": ota5t.sizing_record(stage_sizes), "stage_prediction": sizing.prediction_record(stage_spec, kit, candidates, chosen),
-              "trim": design | {key: spec["trim"][key] for key in ("switch_w", "switch_l", "steer_w", "steer_l", "tsum_v")},
+              "trim": design | {key: spec["trim"][key] for key in ("switch_l", "steer_w", "steer_l", "tsum_v")},
               "inverter": spec["inverter"], "corners": corners}
     return write_views(spec, stage_sizes, design, record, out)
 

@@ -1,4 +1,4 @@
-{% macro front(enable="{vdd}", reference="1u", shunt=true) -%}
+{% macro front(enable="{vdd}", reference="1u", shunt="1e12") -%}
 .param servo=1 level={{ vinn }} ts=0 b4=0 b3=0 b2=0 b1=0 b0=0
 xdut vdd 0 inp inn ibias en t0 t1 t2 t3 t4 ts trip trimmed_comparator
 vdd vdd 0 {vdd}
@@ -21,12 +21,12 @@ binp inp 0 v=v(level) + v(gain)*(v(trip) - {vdd/2})
 * an operating point stops once each node moves less than reltol of its value between iterations; the default
 * 1e-3 is 0.55 mV on inp, and at ff -40 C the servo stopped 0.18 mV short at code -31, so it is 1e-5 here
 .option reltol=1e-5
-{% if shunt -%}
+{% if shunt == "1e12" -%}
 * 1 Tohm from every node to ground, the size of the default gmin: without it most operating points at 27 and
 * -40 C fell back to gmin stepping and took twice as long; it moved no threshold of the sign-off by more than
-* 2.4 uV and the supply by 2.4 nA, so the power-down bench goes without it
-.option rshunt=1e12
+* 2.4 uV and the supply by 2.4 nA
 {% endif -%}
+.option rshunt={{ shunt }}
 {%- endmacro %}
 {% macro high() -%}
 * the supply's value, kept in a variable because vectors end with their plot
