@@ -139,6 +139,10 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - minor
      - ``step_max`` and ``step_min`` are judged at the carries on 20 samples at each corner, and the 63-code table of the nominal comparator must keep 0.12 mV.
      - The extracted sign-off of commit 0b404be: carries 0.158 to 0.286 mV over the 60 samples, the 63-code table at least 0.173 mV. The 63-code table of the schematic of commit fb07ea2 once read 0.051 mV at ff_cold between codes -30 and -31; a DC sweep showed 0.243 mV, the bench's operating points were tightened to reltol 1e-5, and ``tests/test_trimmed_comparator.py`` compares them with a sweep at that code.
+   * - Trim units of 0.42/4 um drew 1.7 times their ss_hot current at ff_cold; the major carries reached 0.31 mV at 3 sigma.
+     - serious
+     - Units of four 0.72/8 um devices.
+     - Rows ``major_carry_up`` and ``major_carry_down``: 0.129 to 0.223 mV extracted, commit 785a77c.
    * - The flash's lowest comparator sees a common mode of 0.3156 V, where at ss 125 C the stage's output stops near its tail, below a minimum inverter's trip point of 0.95 V: the plan's flash probe tripped threshold 1 23 mV early with no gain and drew 196 uA.
      - serious
      - ``aal size flash-adc`` measures four pull-up lengths and keeps one whose trip point lies inside the stage's output range at the lowest tap at every corner (0.42/0.5 um, 0.699 V at ss_hot inside 0.198 to 0.920 V).
