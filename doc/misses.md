@@ -10,7 +10,7 @@ Each miss below is a case that fails today. A miss of the project's own tests is
 | The stage misses the gain row for an input common mode below 0.50 V: 44.96 dB at tt and 42.81 dB at ss_hot at 0.40 V, 44.40 dB at ss_hot at 0.45 V, because the pair's VSD and the load's VDS shrink as the common mode falls. The converter holds `inn` at 0.55 V, so every trip happens inside the range that the datasheet quotes, 0.50 to 0.70 V | the datasheet's common-mode range; no corner of `signoff/ota5t.toml`, because the specification's input is at 0.55 V | `.venv/bin/python tools/crossings.py --copy-stage` on the stage of commit 813a40c (`doc/crossings.md`) |
 | The slope comparator's gain-error stretch row (within 5 % of 250 counts, untrimmed) is missed at seven of the nine corners after extraction, because the slope goes as 1/(R C) and a span that keeps 200 counts at the fastest corner is 34 % long at tt | printed by every sign-off run of the slope comparator; a stretch row gates nothing | 1.0 to 71.5 % after extraction (`signoff run signoff/slope_comparator.toml -v -j 2` on the views of commit fc9bca7, the run of `doc/slope_comparator.md`) |
 | The slope comparator's predicted full-scale count lies 2.8 to 4.4 % under the extracted count, because the sizer predicts the ramp alone and leaves out the comparator's delay and the offsets of the buffer and the stage at the trip; the slope and span lie within 1.7 % | `tests/test_slope_prediction.py`, a strict xfail on the recorded prediction and run | `aal size slope-comparator` at commit fc9bca7 against its extracted sign-off run (`doc/slope_comparator.md`, prediction against extraction) |
-| The trimmed comparator's stretch rows residual_fine (within 0.15 mV) and powerdown (10 nA) are missed after extraction: residuals reach -0.221 to +0.203 mV, because the search keeps the residual's sign and bounds it by the largest step, and the disabled block draws 10.74 nA in the ff section at 27 C, as on the schematic | printed by every sign-off run; a stretch row gates nothing | `signoff run signoff/trimmed_comparator.toml -v -j 2` on the views of commit 0b404be, the run of `doc/trimmed_comparator.md` |
+| The trimmed comparator's stretch rows residual_fine (within 0.15 mV) and powerdown (10 nA) are missed after extraction: residuals reach -0.171 to +0.198 mV, because the search keeps the residual's sign and bounds it by the largest step, and the disabled block draws 10.74 nA in the ff section at 27 C, as on the schematic | printed by every sign-off run; a stretch row gates nothing | `signoff run signoff/trimmed_comparator.toml -v -j 2` on the views of commit 785a77c, the run of `doc/trimmed_comparator.md` |
 | The flash's decision stretch row (250 ns) is missed at every corner: 342.3, 359.2 and 335.2 ns at tt, ss_hot and ff_cold after extraction (263.1, 277.5 and 256.4 ns on the schematic) for the slowest of the six steps. The sizer's decision-time model also under-predicts the rising steps to thresholds 8 and 15 on the schematic (90 and 63 ns against 138 and 147 ns at tt); the cause has not been isolated | printed by every sign-off run of the flash; a stretch row gates nothing | `signoff run signoff/flash_adc.toml -v -j 2`, the runs of `doc/flash_adc.md` |
 
 ## Attempts on the two uncaught faults
