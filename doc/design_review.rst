@@ -143,6 +143,10 @@ Each row is a failing case found in the plan or in the design, its severity, the
      - serious
      - Units of four 0.72/8 um devices.
      - Rows ``major_carry_up`` and ``major_carry_down``: 0.129 to 0.223 mV extracted, commit 785a77c.
+   * - Datasheets omitted full scale under ramp mismatch, supply range and calibration wait.
+     - minor
+     - Stated: overflow without mismatch; 1.8 V, crossings to 1.71 V; settled decisions assumed.
+     - At 1.62 V, ss -40 C, codes 1 and 3 trip at reset.
    * - The flash's lowest comparator sees a common mode of 0.3156 V, where at ss 125 C the stage's output stops near its tail, below a minimum inverter's trip point of 0.95 V: the plan's flash probe tripped threshold 1 23 mV early with no gain and drew 196 uA.
      - serious
      - ``aal size flash-adc`` measures four pull-up lengths and keeps one whose trip point lies inside the stage's output range at the lowest tap at every corner (0.42/0.5 um, 0.699 V at ss_hot inside 0.198 to 0.920 V).

@@ -33,7 +33,7 @@ The stage's output range at the lowest tap, with `vin` half an LSB either side, 
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.8 V and ground |
+| vdd, vss | supply | 1.8 V, with crossings down to 1.71 V and no run above 1.8 V; the block is not specified outside 1.71 to 1.8 V, and ground |
 | vin | input | converter input, 0.30 to 0.55 V |
 | vrefp, vrefn | input | ladder ends, 0.55 V and 0.30 V |
 | ibias | input | 5 uA reference drawn out of the pin, shared by the fifteen tails |

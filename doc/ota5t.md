@@ -6,7 +6,7 @@
 
 | Pin | Direction | Function |
 |---|---|---|
-| `vdd` | supply | 1.8 V |
+| `vdd` | supply | 1.8 V, with crossings down to 1.71 V and no run above 1.8 V; the stage is not specified outside 1.71 to 1.8 V |
 | `vss` | supply | ground |
 | `inp` | input | non-inverting input |
 | `inn` | input | inverting input |

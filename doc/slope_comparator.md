@@ -1,12 +1,12 @@
 # slope_comparator
 
-`slope_comparator` is the comparator of an 8-bit single-slope ADC: the signed `ota5t` stage, a unity-gain ramp buffer, a ramp generator on `cap_mim_m3_1` whose current is set by `vref` across a `res_xhigh_po` resistor, and an inverter. The converter holds `inn` of the stage at `vref` (0.55 V), resets the ramp capacitor to the sampled input (0.30 to 0.55 V, code k at 0.55 V - k x 0.977 mV), and releases it to ramp up towards `vref`. The trip is the falling edge of `trip`, and a 20 MHz counter of 512 counts reads it. The block is sized by `aal size slope-comparator` from `specs/slope_comparator.toml`, drawn by `aal layout slope-comparator`, and signed off on its extracted layout at nine corners.
+`slope_comparator` is the comparator of an 8-bit single-slope ADC: the signed `ota5t` stage, a unity-gain ramp buffer, a ramp generator on `cap_mim_m3_1` whose current is set by `vref` across a `res_xhigh_po` resistor, and an inverter. The converter holds `inn` of the stage at `vref` (0.55 V), resets the ramp capacitor to the sampled input (0.30 to 0.55 V, code k at 0.55 V - k x 0.977 mV), and releases it to ramp up towards `vref`. The trip is the falling edge of `trip`, and a 20 MHz counter of 512 counts reads it on the nominal die at every corner; with mismatch the slowest corner's top codes can pass 511 counts (see Sizing). The block is sized by `aal size slope-comparator` from `specs/slope_comparator.toml`, drawn by `aal layout slope-comparator`, and signed off on its extracted layout at nine corners.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| `vdd`, `vss` | supply | 1.8 V and ground |
+| `vdd`, `vss` | supply | 1.8 V, with crossings down to 1.71 V and no run above 1.8 V; the block is not specified outside 1.71 to 1.8 V (see Start-up and reset), and ground |
 | `vin` | input | the sampled input, 0.30 to 0.55 V |
 | `vref` | input | 0.55 V from outside the block; the stage's inverting input and the ramp reference |
 | `ibias` | input | 1 uA drawn out of the pin by the bias generator, as for the stage |
@@ -37,7 +37,7 @@ While `en` is low, the stage powers down as signed, the buffer's and the regulat
 
 The ramp's capacitance is the two MIM units, the wiring of the ramp node on the extracted layout and the transistors on it. The wiring, 212.7 fF, is read from `specs/slope_wiring.toml`, which `make wiring` writes from `signoff extract signoff/slope_comparator.toml` (`tools/slope_wiring.py`). Most of it is Magic's met4-over-met3 capacitance under the units' top plates (see the layout section). The transistors, 5.8 fF at tt, are the buffer's input in unity feedback and the drains of the ramp unit and the reset switch, measured by one ac run of those devices at 100 kHz with the ramp at mid-scale at every corner. A current step of 1 nA into the same deck at tt gave 5.9 fF, 2.1 % more (`tests/test_slope_comparator.py`). The pedestal capacitor is sized for the whole ramp capacitance. Without these two terms the ramp current was 61.9 nA and the extracted spans came out 4.8 to 5.5 % long. With them it is 65.1 nA, the resistor 144.42 um, and the extracted spans lie within 1.7 % of the prediction.
 
-The nominal span of 330 counts is placed between the two ends. The slope goes as 1/(R C), and the kit's low and high resistor and capacitor sections move R C by -24 % and +29 %, so the fastest corner keeps 252 counts against 200 and the slowest trips at 483 counts against 511 after extraction. The regulator makes the current independent of the transistors, so the process and temperature corners move the span by less than 0.5 %.
+The nominal span of 330 counts is placed between the two ends. The slope goes as 1/(R C), and the kit's low and high resistor and capacitor sections move R C by -24 % and +29 %, so the fastest corner keeps 252 counts against 200 and the slowest trips at 483 counts against 511 after extraction. The overflow row is judged without mismatch. The single ramp unit scatters the slope by about 5.6 % sigma (20 schematic samples at tt in the Design review of the plan, section Fifth round: the slope-ADC tile, finding 35), so at the slowest corner the count at code 253 passes 511 on some dice, and the tile's gain_mismatch row asks for a better-matched ramp mirror. The regulator makes the current independent of the transistors, so the process and temperature corners move the span by less than 0.5 %.
 
 ## Start-up and reset
 
@@ -65,6 +65,8 @@ The slowest crossing settles 0.77 us before the end of the 4.0 us reset, and at 
 | four units, 4 uA | 2.13 | 26.01 to 26.50, over the 26 uA row |
 
 A switch from `bout` to the ramp on `rst` (nfet 1/0.15 um) brought `bout` within 0.1 mV of its final value, 0.04 to 0.07 mV above the ramp, 1 us after `en` at ss -40 C (sections high) and tt -40 C at 1.71 V. It was not carried further, because it is a device change whose charge injection at the end of reset was not measured.
+
+Below the specified supply the 4.0 us reset is not enough. At 1.62 V, at ss -40 C with the sections high, the first conversion after `en` fails: codes 1 and 3 trip 28 ns after the end of reset, for a mid-scale error of 13.7 LSB and a step near zero of -1.0 LSB. The same corner meets the conversion bench's binding rows at 1.66 V (mid-scale error 0.39 LSB) and 1.71 V (0.23 LSB). The runs were `signoff sim signoff/slope_comparator.toml conversion --corner ss_cold_rc_high --at vdd=1.62,1.66,1.71 -j 3 --out build/slope35_lowvdd` on the extracted layout of the views of commit c9625e4, and they did not trace the cause.
 
 ## Benches and the counter model
 

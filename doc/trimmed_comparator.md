@@ -24,7 +24,7 @@ Devices of 8 um wider than the kit's narrowest pfet bin (0.42 to 0.55 um) carry 
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.8 V and ground |
+| vdd, vss | supply | 1.8 V, with crossings down to 1.71 V and no run above 1.8 V; the block is not specified outside 1.71 to 1.8 V, and ground |
 | inp, inn | input | comparator inputs; the converter holds `inn` at 0.55 V |
 | ibias | input | 1 uA reference drawn out of the pin, as for ota5t |
 | en | input | enable, high on |
@@ -41,7 +41,7 @@ The threshold is the `inp` at which `trip` crosses vdd/2 with `inn` at 0.55 V. T
 1. At code 0, a high `trip` means the threshold lies above `inn`, so `ts` is set high. Otherwise it stays low.
 2. The magnitude bits are set in turn from t4 down to t0. Each is kept unless `trip` changes from its value at code 0.
 
-The residual keeps the sign of the untrimmed offset and is bounded by the largest step.
+The residual keeps the sign of the untrimmed offset and is bounded by the largest step. Each decision must be read once `trip` has settled. The benches read every decision from an operating point, so the residual figures assume settled decisions, and no run of the project measures the wait after `en` or after a code change, so that wait is not specified.
 
 ## Benches
 
