@@ -163,4 +163,4 @@ Extraction lowers the unity-gain frequency into 2 pF by 3.3 to 4.3 % at every co
 
 ## Run times
 
-A clean-clone CI run of commit cb2e3b4 (`CI=true bash .ci/run`, HOME empty, a copy of `shared/` beside the clone, pinned to two cores with `taskset -c 0,1`) took 24 min 37 s and exited 0, while other runs shared the machine's other cores. pytest (827 tests and one strict xfail) took 7 min 47 s, the stage's sign-off spec 69 s and faults 149 s, the slope comparator's spec 172 s and fault 54 s, and this block's spec 297 s and fault 61 s, inside the plan's 10 minutes for it.
+A clean-clone CI run of commit c918f3d (`CI=true bash .ci/run`, HOME empty, a copy of `shared/` beside the clone, pinned to two cores with `taskset -c 0,1`, nothing else running) took 48 min 14 s and exited 0. This block's sign-off took its spec check 357 s and its fault 90 s, 1.20 times the 371 s of the run of commit 57675af, while the stage's sign-off, which did not change, took 1.49 times as long (322 against 216 s) and pytest 1.32 times (11 min 35 s, 884 tests and one strict xfail). The block is over the plan's 6.5 minutes for it on this machine.
