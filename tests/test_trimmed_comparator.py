@@ -202,12 +202,14 @@ class Lengths:
 @pytest.mark.parametrize("unit_l, lengths, expected", [
     (8.0, [0.5, 1.0, 2.0, 4.0], (4.0, 8)), (4.0, [1.0, 2.0, 4.0], (4.0, 4)), (3.0, [1.0, 2.0, 4.0], (1.0, 12))])
 def test_the_tables_see_the_stack_at_a_characterised_length(unit_l, lengths, expected):
-    assert trimmed_comparator.table_stack(Lengths(lengths), {"unit_l": unit_l, "unit_stack": 4}) == expected
+    spec = {"source": "specs/trimmed_comparator.toml", "trim": {"unit_l": unit_l, "unit_stack": 4}}
+    assert trimmed_comparator.table_stack(Lengths(lengths), spec) == expected
 
 
 def test_a_unit_length_of_no_characterised_multiple_is_refused():
-    with pytest.raises(trimmed_comparator.TrimError, match="trim.unit_l: 2.5 um is no whole multiple"):
-        trimmed_comparator.table_stack(Lengths([1.0, 2.0, 4.0]), {"unit_l": 2.5, "unit_stack": 4})
+    spec = {"source": "specs/trimmed_comparator.toml", "trim": {"unit_l": 2.5, "unit_stack": 4}}
+    with pytest.raises(trimmed_comparator.TrimError, match="trimmed_comparator.toml: trim.unit_l: 2.5 um is no whole multiple"):
+        trimmed_comparator.table_stack(Lengths([1.0, 2.0, 4.0]), spec)
 
 
 def width_spec():

@@ -103,15 +103,16 @@ def stack_current(table, unit, stack, temperature, vsg, vsd):
     return math.sqrt(low * high)
 
 
-def table_stack(table, trim):
+def table_stack(table, spec):
     """The unit's stack as the tables see it: at the longest characterised length that divides the unit's length,
     with as many more devices in series, since a stack of equal devices with one gate carries about what one device
     of their summed length carries."""
+    trim = spec["trim"]
     for length in sorted(table.lengths, reverse=True):
         ratio = trim["unit_l"] / length
         if abs(ratio - round(ratio)) < 1e-6:
             return float(length), trim["unit_stack"] * round(ratio)
-    raise TrimError(f"trim.unit_l: {trim['unit_l']:g} um is no whole multiple of a characterised length "
+    raise TrimError(f"{spec['source']}: trim.unit_l: {trim['unit_l']:g} um is no whole multiple of a characterised length "
                     f"({', '.join(f'{length:g}' for length in sorted(table.lengths))} um)")
 
 
@@ -177,7 +178,7 @@ def size_trim(spec, stage_spec, kit, stage_devices, folder):
     gm1 = points["tt"]["devices"]["m1"]["gm"]
     wanted = trim["step_mv"] * 1e-3 * gm1
     table = kit.tables[UNIT_KIND, tt["process"]]
-    length, stack = table_stack(table, trim)
+    length, stack = table_stack(table, spec)
     per_um = stack_current(table, sizing.Device(UNIT_KIND, 1.0, length), stack, tt["temp"], unit_vsg(points["tt"], tt),
                            tt["vdd"] - trim["tsum_v"])
     from_tables = wanted / per_um
@@ -202,8 +203,7 @@ def size_trim(spec, stage_spec, kit, stage_devices, folder):
                                    "range_mv": full * step,
                                    "supply_ua": (point["itail"] + point["iref"] + full * here) * 1e6}
     design = {"unit_w_um": width, "unit_l_um": trim["unit_l"], "unit_stack": trim["unit_stack"], "switch_w": width,
-              "unit_na": wanted * 1e9,
-              "gm1_us": gm1 * 1e6, "table_w_um": round(from_tables, 4)}
+              "unit_na": wanted * 1e9, "gm1_us": gm1 * 1e6, "table_w_um": round(from_tables, 4)}
     return design, corners
 
 
