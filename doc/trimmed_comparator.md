@@ -18,7 +18,7 @@ The unit current is the wanted step times the stage's predicted gm1 at tt (0.19 
 | ss_hot | 33.5 | 166.1 | 0.202 | 6.25 | 21.81 |
 | ff_cold | 33.2 | 201.9 | 0.164 | 5.09 | 21.44 |
 
-Devices of 8 um wider than the kit's narrowest pfet bin (0.42 to 0.55 um) carry nearly the same current at the three corners, so the step goes as 1/gm1. It is smallest at ff_cold, which the range row bounds, and largest at ss_hot, where the step rows meet the units' mismatch. Units in the narrowest bin would draw about 1.7 times as much at ff_cold as at ss_hot and move the largest step to ff_cold with 40 % more than the least.
+Devices of 8 um wider than the kit's narrowest pfet bin (0.42 to 0.55 um) carry nearly the same current at the three corners, so the step goes as 1/gm1. It is smallest at ff_cold, which the range row bounds, and largest at ss_hot, where the step rows meet the units' mismatch. Units in the narrowest bin draw about 1.7 times as much at ff_cold as at ss_hot and move the largest step to ff_cold with 40 % more than the least: the report of `aal size trimmed-comparator` on commit 1613e08, with six 0.42/4 um devices a unit, gave 49.5 nA and 0.245 mV at ff_cold against 29.1 nA and 0.175 mV at ss_hot.
 
 ## Pins
 
@@ -94,13 +94,13 @@ Every binding row is met after extraction, so no row of this block stands in `si
 
 The calibration bench was also run on larger sets on the extracted layout of the same views: 360 samples at ff_cold (`signoff sim signoff/trimmed_comparator.toml calibration --corner ff_cold --samples 360 -j 4 --out build/trim34_x360`) and 120 at ss_hot (the same with `--corner ss_hot --samples 120`). Their carry steps lie between 0.123 and 0.193 mV at ff_cold and between 0.180 and 0.221 mV at ss_hot, the major carries' mean and 3 sigma between 0.125 and 0.199 mV and between 0.172 and 0.229 mV, and every residual within 0.172 mV and 0.205 mV.
 
-The untrimmed offsets of the extracted samples have a mean of -0.34, -0.15 and -0.47 mV and a sigma of 0.58, 0.54 and 0.59 mV at tt, ss_hot and ff_cold. The codes found lie between -4 and +10.
+The untrimmed offsets of the extracted samples of the sign-off run have a mean of -0.34, -0.15 and -0.47 mV and a sigma of 0.58, 0.54 and 0.59 mV at tt, ss_hot and ff_cold. The codes found lie between -4 and +10.
 
 ![Untrimmed and trimmed offsets of the 60 calibration samples of the extracted run](figures/trimmed_offsets.png)
 
 The histogram is drawn by `.venv/bin/python tools/trimmed_study.py histogram --run build/signoff_trimmed_new2 --label "extracted layout"` from the `untrimmed_mv` and `residual_mv` that the calibration post script printed for each sample.
 
-The powerdown stretch row is missed in the ff section at 27 C by the same 10.74 nA on the schematic, so the layout adds nothing to it. The power-down bench adds 10 Pohm from every node to ground (`.option rshunt=1e16`, well under a picoampere in all), because without it every stepping of the extracted block's operating point failed at tt and ss, and ngspice's transient fallback printed -4.6 uA; the shunt moves the schematic's figures by less than 0.001 nA.
+The powerdown stretch row is missed in the ff section at 27 C by the same 10.74 nA on the schematic, so the layout adds nothing to it. The power-down bench adds 10 Pohm from every node to ground (`.option rshunt=1e16`, well under a picoampere in all), because without it every stepping of the extracted block's operating point failed at tt and ss, and ngspice's transient fallback printed -4.6 uA (`signoff run signoff/trimmed_comparator.toml -v -j 3 --out build/signoff_trimmed_new` on the views of commit 785a77c built before the shunt was added, a state that was not committed). The shunt moves the schematic's figures by less than 0.001 nA (`signoff sim signoff/trimmed_comparator.toml powerdown --schematic` on the same uncommitted views gave 1.3705, 0.2857 and 10.737 nA, the schematic run above 1.3706, 0.2857 and 10.737 nA).
 
 ### The bench's tolerance and the monotonic row
 
